@@ -1,0 +1,44 @@
+PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIG := signoff/lpf3.toml
+
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+
+.PHONY: all netlists logic sim test clean
+.DELETE_ON_ERROR:
+
+all: netlists logic sim
+
+# LEAF NETLISTS
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(@D) -N $(@F) $<
+	@test -s $@
+
+clean:
+	rm -rf build
+
+# TEST-MODE LOGIC
+logic: build/logic/tm_seq.spice
+
+build/logic/tm_seq.spice: rtl/tm_seq.sv flow/synth.tcl
+	@mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -c flow/synth.tcl
+	@test -s $@
+
+# TYPICAL-CORNER SIMULATION
+sim: netlists logic
+	signoff sim $(CONFIG) func --corner typical
+
+# TESTS AND SIGN-OFF
+# Every configuration in signoff/ is run whole; only SIGNOFF PASS is signed off
+test: netlists logic
+	tclsh tests/run.tcl
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done

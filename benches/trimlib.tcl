@@ -1,0 +1,81 @@
+# Trim search helpers: figures from an ngspice log, the code choice, and the search-condition check
+
+namespace eval trim {
+    variable codes {0 1 2 3 4 5 6 7}
+}
+
+# FIGURES
+# Every 'name = value' line of the log under that name. A name printed twice with two values is an error.
+proc trim::figure {text name} {
+    set found {}
+    foreach line [split $text \n] {
+        if {![regexp "^\\s*${name}\\s*=\\s*(\\S+)" $line -> word]} {
+            continue
+        }
+        if {![string is double -strict $word] || [string match -nocase *nan* $word] || [string match -nocase *inf* $word]} {
+            error "$name: '$word' is not a number"
+        }
+        if {$found ne {} && $found != $word} {
+            error "$name: printed twice, as $found and $word"
+        }
+        set found $word
+    }
+    if {$found eq {}} {
+        error "$name: not in the log"
+    }
+    return $found
+}
+
+# Corner frequency of every code, in code order
+proc trim::search_table {text} {
+    variable codes
+    set table {}
+    foreach code $codes {
+        set mhz [expr {[figure $text f3db_code$code] / 1e6}]
+        if {$mhz <= 0} {
+            error "f3db_code$code: $mhz MHz is not a corner frequency"
+        }
+        lappend table $mhz
+    }
+    return $table
+}
+
+# CODE CHOICE
+# The code whose corner lies nearest the target. On a tie the lower code wins, so the choice never depends on order.
+proc trim::pick {table target} {
+    variable codes
+    if {[llength $table] != [llength $codes]} {
+        error "search table has [llength $table] entries, not [llength $codes]"
+    }
+    set best {}
+    foreach code $codes mhz $table {
+        if {![string is double -strict $mhz]} {
+            error "code $code: '$mhz' is not a frequency"
+        }
+        set distance [expr {abs($mhz - $target)}]
+        if {$best eq {} || $distance < $best_distance} {
+            set best $code
+            set best_distance $distance
+        }
+    }
+    return $best
+}
+
+# SEARCH CONDITIONS
+# Every analysis of the search log must have run at the search temperature, and the supply must have taken.
+proc trim::check_conditions {text temp vdd} {
+    set temps [regexp -all -inline {Doing analysis at TEMP = ([-+0-9.eE]+)} $text]
+    if {$temps eq {}} {
+        error "search log: no analysis temperature found"
+    }
+    foreach {- seen} $temps {
+        if {abs($seen - $temp) > 0.01} {
+            error "search log: an analysis ran at $seen C, not $temp C"
+        }
+    }
+    set supply [figure $text search_vdd]
+    if {abs($supply - $vdd) > 1e-3} {
+        error "search log: vdda was $supply V, not $vdd V"
+    }
+    return [expr {[llength $temps] / 2}]
+}

@@ -1,0 +1,80 @@
+Design review
+=============
+
+The plan was reviewed once before design work. Each finding below is a case that failed on the plan as
+first written, with its fix and the run or test that now covers it. A second set of cases, raised later
+against the same plan, follows in its own table. "Pending" means the covering run does not exist yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss, 0 C and 3.0 V the ladder nodes swing down to 0.76 V, while NMOS cascodes biased at two Vgs
+       need about 1.1 V. The Z stacks fall into triode, R_Z drops to 30 to 140 kOhm, the flat loss reaches
+       6.6 dB and HD3 is about -49 dBc. The inverting mirror of ccii_neg needs 3.1 V of supply.
+     - serious
+     - bias_gen adds a low-voltage NMOS cascode line (vcn) that biases the cascodes of the X output
+       device, its Z copies and the inverting mirror. Current sources keep plain cascode mirrors.
+     - ccii bench (R_Z at Z = 0.76 and 1.24 V, slow and fast), rows function and hd3_10m at every corner
+   * - R2
+     - The trim search followed the run's supply, so one process corner could get one code at 3.0 V and
+       another at 3.6 V, hiding the supply drift of a real part.
+     - serious
+     - The search runs at 27 C, 3.3 V and vdd_lo 1.2 V for the run's process, checks both in its log and
+       prints the code, then measures at the run's own temperature and supply.
+     - trim.code in values.csv, equal over the four runs of each corner; tests/test_trim_run.tcl (same
+       code at 3.0 V/0 C and 3.6 V/105 C); tests/test_trim.tcl (a search log at another temperature or
+       supply, garbled or incomplete, fails)
+   * - R3
+     - With typical between codes 3 and 4, slow lands between codes 1 and 2, where half a step is 5.2 %.
+       Adding rppd and phase drift reaches 55.2 MHz, the lower limit.
+     - serious
+     - Typical is centred on a code, the search target is set once from the measured temperature drift,
+       and the corner budget carries 1.0 deg of phase drift and 0.7 % of conveyor drift.
+     - f3db_trim at the twelve corner, temperature and supply points (pending on the drawn core);
+       trim.code and trim.f27_mhz in the datasheet
+   * - R4
+     - With outputs registered on tm_step alone, leaving test mode left the last conveyor on the test
+       pins (12 pF on a ladder node, corner 10 to 24 MHz). A ring cleared to 0000 never selected again.
+     - serious
+     - The ring is cleared asynchronously while rst_n or tm_en is low, and 0000 steps to 0001.
+     - seq bench at every corner (transistor level, seq_errors = 0); func bench leaves test mode with
+       tm_step idle before its tone; logic bench pending
+   * - R5
+     - The planted circuit faults were aimed at the offset bench, where a swapped shifter is caught only
+       by chance, and a core wiring slip would not move the model.
+     - serious
+     - Both circuit faults aim at function_typ: a width slip in the inverting mirror of ccii_neg (Z gain
+       1.2) and a level shifter with swapped inputs. The func bench keeps the tester load on the pins.
+     - [[fault]] entries in signoff/lpf3.toml; the model row once the model exists (pending)
+   * - R6
+     - With vdda up and vddd absent, both inputs of each level shifter sit at 0 V and its latch settles
+       by mismatch, so a gate can connect a ladder node to the loaded test pins.
+     - serious
+     - Each lvl_shift is skewed by a weak pull-down on its select side, so it wakes deselected.
+     - switches bench power-up case (wake_leak_ua below 1 uA) at slow and fast; powerup bench of the whole
+       circuit pending
+   * - R7
+     - At rppd bcs, Ra is 0.91 kOhm and the X current near fc reaches 261 uA against a 250 uA target.
+     - minor
+     - The linear-range target is 275 uA.
+     - ccii bench at the fast corner
+   * - R8
+     - The noise budget counted R_S and R_L as 23 uVrms and left out Ra and Rb.
+     - minor
+     - Corrected to 31 uVrms for R_S and R_L and 52 uVrms for all six resistors, about 125 uVrms in all.
+     - row noise_out at every corner
+   * - R9
+     - rppd's tc2 was left out, so its drift at 105 C is -1.6 % of corner, not -1.3 %.
+     - minor
+     - Corrected in the corner budget.
+     - f3db_trim at 105 C

@@ -1,0 +1,37 @@
+* Third-order ladder core: terminations, four conveyors, three trim banks
+
+.subckt ccl3_core inp out vcm trim0 trim1 trim2 vbp vcp vbn vcn n1 n2 x1 x2 x3 x4 vdda vss
+
+* TERMINATIONS
+* 1 kOhm each: rppd w=2u l=7.465u, one geometry for all six so they track
+xrs inp n1 vss rppd w=2u l=7.465u b=0 m=1
+xrl out vcm vss rppd w=2u l=7.465u b=0 m=1
+
+* CONVEYOR X RESISTORS
+xra1 x1 vcm vss rppd w=2u l=7.465u b=0 m=1
+xra2 x2 vcm vss rppd w=2u l=7.465u b=0 m=1
+xrb3 x3 vcm vss rppd w=2u l=7.465u b=0 m=1
+xrb4 x4 vcm vss rppd w=2u l=7.465u b=0 m=1
+
+* SIMULATED INDUCTOR
+* u1 and u2 put Ga*(v(n1) - v(out)) into n2, u3 and u4 return Gb*v(n2) to out and n1
+xu1 n1  x1 n2  vdda vss vbp vcp vbn vcn ccii_pos
+xu2 out x2 n2  vdda vss vbp vcp vbn vcn ccii_neg
+xu3 n2  x3 out vdda vss vbp vcp vbn vcn ccii_pos
+xu4 n2  x4 n1  vdda vss vbp vcp vbn vcn ccii_neg
+
+* LADDER CAPACITORS
+xc1 n1  trim0 trim1 trim2 vss cap_bank1
+xc2 n2  trim0 trim1 trim2 vss cap_bank2
+xc3 out trim0 trim1 trim2 vss cap_bank3
+
+* ESTIMATED WIRE LOADS
+* Until the core is drawn: ladder nodes run across all four conveyors, X nodes stay local
+xw1 n1  vss cparasitic c=40f
+xw2 n2  vss cparasitic c=60f
+xw3 out vss cparasitic c=40f
+xwx1 x1 vss cparasitic c=15f
+xwx2 x2 vss cparasitic c=15f
+xwx3 x3 vss cparasitic c=15f
+xwx4 x4 vss cparasitic c=15f
+.ends ccl3_core

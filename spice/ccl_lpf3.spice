@@ -1,0 +1,24 @@
+* Receive low-pass filter top: bias, ladder core, test multiplexer and sequencer
+
+.include ccl3_core.spice
+.include test_mux.spice
+
+.subckt ccl_lpf3 inp out vcm ibias trim0 trim1 trim2 test_x test_y tm_en tm_step rst_n vdda vddd vss
+
+* BIAS
+xbias ibias vdda vss vbp vcp vbn vcn bias_gen
+
+* LADDER
+xcore inp out vcm trim0 trim1 trim2 vbp vcp vbn vcn n1 n2 x1 x2 x3 x4 vdda vss ccl3_core
+
+* TEST MODE
+* Y of u1 to u4 is n1, out, n2 and n2
+xseq tm_en tm_step rst_n sel0 sel1 sel2 sel3 vddd vss tm_seq
+xmux sel0 sel1 sel2 sel3 x1 n1 x2 out x3 n2 x4 n2 test_x test_y vdda vddd vss test_mux
+
+* ESTIMATED WIRE LOADS
+xwsel0 sel0 vss cparasitic c=10f
+xwsel1 sel1 vss cparasitic c=10f
+xwsel2 sel2 vss cparasitic c=10f
+xwsel3 sel3 vss cparasitic c=10f
+.ends ccl_lpf3

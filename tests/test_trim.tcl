@@ -1,0 +1,109 @@
+package require tcltest
+namespace import ::tcltest::test
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches trimlib.tcl]
+
+proc case_text {name} {
+    set channel [open [file join $::root tests cases $name]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Replace the first match of a pattern in the good search log
+proc damaged {pattern replacement} {
+    set text [case_text search_ok.log]
+    if {![regsub $pattern $text $replacement text]} {
+        error "damage pattern '$pattern' matched nothing"
+    }
+    return $text
+}
+
+# FIGURES
+test figure-known "a printed value is read exactly" -body {
+    trim::figure "x\nf3db_mhz = 5.9924e+01\ny = 2" f3db_mhz
+} -result 5.9924e+01
+
+test figure-missing "a figure that was never printed fails" -body {
+    trim::figure [case_text search_ok.log] f3db_mhz
+} -returnCodes error -match glob -result "*not in the log*"
+
+test figure-garbled "a garbled value fails" -body {
+    trim::figure [damaged {f3db_code5 = 5.120700e\+07} {f3db_code5 = 5.12O700e+07}] f3db_code5
+} -returnCodes error -match glob -result "*not a number*"
+
+test figure-nan "nan is not a figure" -body {
+    trim::figure [damaged {f3db_code2 = 6.434100e\+07} {f3db_code2 = nan}] f3db_code2
+} -returnCodes error -match glob -result "*not a number*"
+
+test figure-twice "one name with two values fails" -body {
+    trim::figure "a = 1\na = 2" a
+} -returnCodes error -match glob -result "*printed twice*"
+
+# SEARCH TABLE
+test table-order "codes come back in code order, in MHz" -body {
+    trim::search_table [case_text search_ok.log]
+} -result {78.6101 70.788 64.341 59.924 55.012 51.207 47.903 45.019}
+
+test table-missing-code "a code without a corner fails" -body {
+    trim::search_table [damaged {(?n)^f3db_code6 = .*$} {}]
+} -returnCodes error -match glob -result "*f3db_code6*"
+
+test table-garbled "a garbled search log fails" -body {
+    trim::search_table [damaged {f3db_code5 = 5.120700e\+07} {f3db_code5 = 5.12O700e+07}]
+} -returnCodes error -match glob -result "*not a number*"
+
+test table-negative "a negative corner fails" -body {
+    trim::search_table [damaged {f3db_code0 = 7.861010e\+07} {f3db_code0 = -7.861010e+07}]
+} -returnCodes error -match glob -result "*not a corner*"
+
+# CODE CHOICE
+test pick-falling "corner falls with code: nearest to 60 MHz is code 3" -body {
+    trim::pick {78.6 70.8 64.3 59.9 55.0 51.2 47.9 45.0} 60.0
+} -result 3
+
+test pick-rising "the same values in the other order pick the mirrored code" -body {
+    trim::pick {45.0 47.9 51.2 55.0 59.9 64.3 70.8 78.6} 60.0
+} -result 4
+
+test pick-factor-two "a target twice as high picks another code" -body {
+    trim::pick {78.6 70.8 64.3 59.9 55.0 51.2 47.9 45.0} 120.0
+} -result 0
+
+test pick-below "a target below the last code picks that code" -body {
+    trim::pick {78.6 70.8 64.3 59.9 55.0 51.2 47.9 45.0} 30.0
+} -result 7
+
+test pick-tie "a tie goes to the lower code in either order" -body {
+    list [trim::pick {61 59 50 50 50 50 50 50} 60.0] [trim::pick {59 61 50 50 50 50 50 50} 60.0]
+} -result {0 0}
+
+test pick-short "a table with a code missing fails" -body {
+    trim::pick {78.6 70.8 64.3 59.9 55.0 51.2 47.9} 60.0
+} -returnCodes error -match glob -result "*7 entries*"
+
+test pick-garbled "a table entry that is not a number fails" -body {
+    trim::pick {78.6 70.8 64.3 abc 55.0 51.2 47.9 45.0} 60.0
+} -returnCodes error -match glob -result "*not a frequency*"
+
+# SEARCH CONDITIONS
+test conditions-ok "the good log ran nine analyses at 27 C and 3.3 V" -body {
+    trim::check_conditions [case_text search_ok.log] 27 3.3
+} -result 9
+
+test conditions-hot "one analysis at 105 C fails" -body {
+    trim::check_conditions [damaged {TEMP = 27.000000} {TEMP = 105.000000}] 27 3.3
+} -returnCodes error -match glob -result "*105*"
+
+test conditions-no-temperature "a log with no analysis temperature fails" -body {
+    trim::check_conditions [regsub -all {Doing analysis[^\n]*} [case_text search_ok.log] {}] 27 3.3
+} -returnCodes error -match glob -result "*no analysis temperature*"
+
+test conditions-supply "a search that ran at 3.0 V fails" -body {
+    trim::check_conditions [damaged {search_vdd = 3.300000e\+00} {search_vdd = 3.000000e+00}] 27 3.3
+} -returnCodes error -match glob -result "*3.0*not 3.3*"
+
+test conditions-no-supply "a search log without its supply line fails" -body {
+    trim::check_conditions [damaged {(?n)^search_vdd = .*$} {}] 27 3.3
+} -returnCodes error -match glob -result "*not in the log*"

@@ -1,0 +1,65 @@
+package require tcltest
+namespace import ::tcltest::test
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+
+# SEARCH RUNS
+# The search must not follow the run's supply or temperature, so the slow and fast ends of the
+# typical process pick one code. This runs the real bench on the built netlists, outside signoff.
+proc trim_run {temp vdd vdd_lo {drop {}}} {
+    set folder [file join [tcltest::temporaryDirectory] trim_${temp}_${vdd}]
+    file delete -force $folder
+    file mkdir $folder
+    set models $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+    set header [open $folder/header.spice w]
+    foreach {file section} {MOSlv mos_tt MOShv mos_tt RES res_typ CAP cap_typ HBT hbt_typ DIO dio_tt} {
+        puts $header ".lib $models/corner$file.lib $section"
+    }
+    puts $header ".option seed=1 method=gear reltol=1e-4\n.temp $temp\n.param vdd=$vdd\n.param vdd_lo=$vdd_lo"
+    close $header
+    set netlist [open $folder/cells.spice w]
+    foreach path [lsort [glob [file join $::root build netlist *.spice]]] {
+        set channel [open $path]
+        puts $netlist [string map {**.subckt .subckt **.ends .ends} [read $channel]]
+        close $channel
+    }
+    close $netlist
+    set init [open $folder/.spiceinit w]
+    foreach path [lsort [glob $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi]] {
+        puts $init "osdi $path"
+    }
+    puts $init "set num_threads=1"
+    close $init
+    set environment [list SIGNOFF_HEADER $folder/header.spice SIGNOFF_NETLIST $folder/cells.spice SIGNOFF_DIR $folder \
+                         SIGNOFF_VDD $vdd SIGNOFF_TEMP $temp SPICE_USERINIT_DIR $folder]
+    foreach {name value} $environment {
+        if {$name ni $drop} {
+            set ::env($name) $value
+        } else {
+            unset -nocomplain ::env($name)
+        }
+    }
+    set status [catch {exec tclsh [file join $::root benches trim.tcl] 2>@1} output]
+    foreach {name value} $environment {
+        unset -nocomplain ::env($name)
+    }
+    return [list $status $output]
+}
+
+proc printed_code {output} {
+    if {![regexp -line {^code = (\d)$} $output -> code]} {
+        error "no code in: $output"
+    }
+    return $code
+}
+
+test search-supply-ends "the search picks one code at 3.0 V and 0 C and at 3.6 V and 105 C" -body {
+    lassign [trim_run 0 3.0 1.08] low_status low
+    lassign [trim_run 105 3.6 1.32] high_status high
+    list $low_status $high_status [expr {[printed_code $low] == [printed_code $high]}]
+} -result {0 0 1}
+
+test search-no-header "without SIGNOFF_HEADER the bench stops with a clear error" -body {
+    lassign [trim_run 27 3.3 1.2 SIGNOFF_HEADER] status output
+    list $status [string match "*SIGNOFF_HEADER is not set*" $output]
+} -result {1 1}
