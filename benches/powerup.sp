@@ -17,7 +17,9 @@ vcmsrc vcmsrc 0 pwl(0 0 1u 1.0)
 rcm vcmsrc vcm 2
 
 * INPUT AND LOAD
-vsrc src 0 dc 1.0 sin(1.0 0.1 10meg 6u)
+* The previous stage runs from vdda, so its 1.0 V output level ramps with vdda
+vlevel level 0 pwl(0 0 1u 1.0)
+vsrc src level dc 0 sin(0 0.1 10meg 6u)
 rsrc src inp 10
 cload out 0 1p
 
