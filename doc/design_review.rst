@@ -61,8 +61,8 @@ First review
        by mismatch, so a gate can connect a ladder node to the loaded test pins.
      - serious
      - Each lvl_shift is skewed by a weak pull-down on its select side, so it wakes deselected.
-     - switches bench power-up case (wake_leak_ua below 1 uA) at slow and fast; powerup bench of the whole
-       circuit pending
+     - switches bench power-up case (wake_leak_ua below 1 uA) at every corner; powerup bench of the whole
+       circuit at slow and fast (test-pin current 0.22 and 0.10 uA, pass gain -6.15 and -6.13 dB after)
    * - R7
      - At rppd bcs, Ra is 0.91 kOhm and the X current near fc reaches 261 uA against a 250 uA target.
      - minor
@@ -78,3 +78,33 @@ First review
      - minor
      - Corrected in the corner budget.
      - f3db_trim at 105 C
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With typical centred on code 3 and a 3.7 % residual, a process point between the sign-off corners
+       (RC 1.157 times typical) needs 0.827 Cn, midway between codes 1 and 2. Half a step there is 5.2 %,
+       and with the plan's drifts the corner reaches 8.1 % on paper. No sign-off run uses such a point.
+     - serious
+     - Not fixed. Centring on code 4 was looked at and dropped, because the conveyors' excess phase grows
+       from slow to fast and the fast corner already needs code 6 with typical on code 3, so code 4 would
+       leave it past code 7. The schematic spread over the twelve sign-off points is 57.2 to 63.3 MHz (CI run of commit ade15c0).
+     - pending (trim-between-corners); no run yet covers a process point between corners
+   * - S2
+     - The corner row is bound to the extracted core, but the trim bench simulated the schematic, so a
+       schematic pass would have closed it. 100 fF more per ladder node after layout moves the corner by
+       about 4 %.
+     - serious
+     - The trim bench prints f3db_mhz only when signoff hands it an extracted ccl3_core. Until then it prints
+       trim.f3db_schematic_mhz, and the row stays on the pending list.
+     - f3db_trim pending on the drawn core; benches/trim.tcl

@@ -49,13 +49,66 @@ out is (V1 - V3)/(s C2 Ra Rb), which is the inductor L2 = C2 Ra Rb.
 | ccl3_core, test_mux, ccl_lpf3 | SPICE | spice/ |
 | tm_seq | SystemVerilog, synthesised to sg13g2_stdcell | rtl/tm_seq.sv, flow/synth.tcl |
 
-The ladder capacitors are 1.153 times the lossless values (3.06, 6.12 and 3.06 pF at code 3 equivalent
-Cn), because the conveyors' excess phase raises the corner by about 15 % at typical. The trim search then
-centres the typical corner on code 3 (doc/failures/ladder-excess-phase.md).
+The ladder capacitors are 1.153 times the lossless values, so Cn is 3.06, 6.12 and 3.06 pF in place of
+2.65, 5.3 and 2.65 pF, because the conveyors' excess phase raises the corner by about 15 % at typical
+(doc/failures/ladder-excess-phase.md). Code k gives (0.700 + 0.0857 k) Cn at each node, node parasitics
+and the 1 pF next stage included. The trim search runs at 27 C and 3.3 V for the run's process corner and
+takes the code nearest 59.56 MHz, which puts the 0 C and 105 C ends of the typical corner symmetrically
+about 60 MHz.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one run of `signoff run signoff/lpf3.toml` in CI on a clean clone of
+commit ade15c0 (verdict SIGNOFF OPEN). Every circuit figure is from the schematic (leaf netlists with
+junction areas and estimated wire loads), whole circuit as transistors. Each corner is judged at both
+temperature ends and both supply ends where the row asks for them, and the worst value is shown.
+
+| row | limit | typical | slow | fast | source | status |
+|---|---|---|---|---|---|---|
+| f3db_trim | 55.2 to 64.8 MHz | 59.46 to 61.71 | 60.67 to 63.27 | 57.16 to 59.19 | schematic, printed as trim.f3db_schematic_mhz | open: judged on the extracted core, not drawn yet |
+| f3db_trim_stretch | 56.4 to 63.6 MHz | as above | as above | as above | schematic | stretch, open with f3db_trim |
+| droop_30m | at least -0.5 dB | -0.08 | -0.20 | +0.04 | schematic | met |
+| atten_240m | at least 30 dB | 35.9 | 34.6 | 37.6 | schematic | met |
+| hd3_10m | at most -40 dBc | -63.2 | -61.9 | -60.4 | schematic | met |
+| noise_out | at most 400 uVrms | 197 | 190 | 225 | schematic | met |
+| idd | at most 6 mA | 3.76 | | | schematic | met |
+| offset_read | at most 2 mV, 10 samples | 0.0006 | 0.0008 | 0.0007 | schematic with mismatch | met |
+| function_typ | -6.52 to -5.52 dB | -6.12 | | | schematic | met |
+| function | -6.52 to -5.52 dB | -6.10 to -6.14 | -6.09 to -6.15 | -6.13 | schematic | met |
+| stab_pm | at least 45 deg | 61.4 | 55.6 | 57.2 | schematic | met |
+| model_f3db | at most 3 % | | | | | open: model not built |
+| logic_bench | 0 failures | | | | | open: logic bench not built |
+| flow_violations | 0 | | | | | open: flow not built |
+| flow_slack | at least 0 ns | | | | | open: flow not built |
+
+Note that the gain at 30 MHz rises to +0.53 dB above DC at the fast corner and 105 C, because the
+conveyors' excess phase adds peaking there. The row bounds only the droop.
+
+The trim code is the same at both supplies and both temperatures of each corner:
+
+| corner | code | corner at 27 C, 3.3 V |
+|---|---|---|
+| typical | 3 | 60.15 MHz |
+| slow | 1 | 61.47 MHz |
+| fast | 6 | 57.78 MHz |
+
+Project benches that gate no locked row were run one corner at a time with `signoff sim`:
+
+| bench | figure | typical | slow | fast |
+|---|---|---|---|---|
+| ccii | X resistance at 60 MHz, ccii_pos / ccii_neg | 46 / 42 Ohm | 42 / 39 Ohm | 69 / 65 Ohm |
+| ccii | excess phase at 60 MHz, ccii_pos / ccii_neg | 2.9 / 7.0 deg | 1.5 / 5.1 deg | 6.3 / 11.5 deg |
+| ccii | R_Z at Z = 0.76 V, ccii_pos / ccii_neg | 343 / 998 kOhm | 356 / 947 kOhm | 280 / 812 kOhm |
+| ccii | loop phase margin, X on 1 kOhm and 150 fF, pos / neg | 64.8 / 61.5 deg | 67.5 / 62.6 deg | 66.0 / 64.5 deg |
+| ccii | supply current, ccii_pos / ccii_neg | 0.72 / 1.02 mA | 0.71 / 1.00 mA | 0.72 / 1.03 mA |
+| switches | tgate on resistance at 1.0 V | 236 Ohm | 281 Ohm | 253 Ohm |
+| switches | gate current during power-up, shifter and gate alone | 0.006 uA | 0.010 uA | 0.005 uA |
+| powerup | test-pin current, vddd 5 us after vdda | | 0.22 uA | 0.10 uA |
+| powerup | pass gain after power-up | | -6.15 dB | -6.13 dB |
+| seq | sequence errors, stdcell transistors | 0 | 0 | 0 |
+
+The banks bench at typical gives 2.00 to 3.84 pF (C1), 4.01 to 7.69 pF (C2) and 1.00 to 2.84 pF (C3)
+for codes 0 to 7, before the node parasitics.
 
 ## Build and test
 
