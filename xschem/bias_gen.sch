@@ -6,6 +6,10 @@ S {}
 E {}
 T {plain cascode stacks} -40 -80 0 0 0.2 0.2 {}
 T {vcn diode: Vth + 2 Vov + 0.1 V of the conveyor cascodes} -40 180 0 0 0.2 0.2 {}
+T {ibias diode, L = 2 um like the conveyor sinks} 30 50 0 0 0.2 0.2 {}
+T {50 uA at the current density of MT, MPX and MPZ} 1070 50 0 0 0.2 0.2 {}
+T {25 uA for the vcn diode} 1590 50 0 0 0.2 0.2 {}
+T {20 um squares, 0.6 pF on each line} 290 310 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=ibias}
 C {iopin.sym} -400 -160 0 0 {name=p2 lab=vdda}
 C {iopin.sym} -400 -120 0 0 {name=p3 lab=vss}
