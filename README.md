@@ -59,7 +59,7 @@ about 60 MHz.
 ## Results
 
 All figures below come from one run of `signoff run signoff/lpf3.toml` in CI on a clean clone of
-commit ade15c0 (verdict SIGNOFF OPEN). Every circuit figure is from the schematic (leaf netlists with
+commit ade15c0 (verdict SIGNOFF OPEN), repeated on commit 8751ab5 with identical figures. Every circuit figure is from the schematic (leaf netlists with
 junction areas and estimated wire loads), whole circuit as transistors. Each corner is judged at both
 temperature ends and both supply ends where the row asks for them, and the worst value is shown.
 
