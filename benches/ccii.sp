@@ -91,12 +91,15 @@ dc vzn 1.23 1.25 0.01
 let rz_hi_kohm_neg = 0.02/(i(vzn)[0]-i(vzn)[2])/1e3
 print rz_hi_kohm_neg
 
-* EXCESS PHASE AND C_Y
+* FOLLOWER LAG, NET Z LAG AND C_Y
+* The net Z lag is that of the Z current against the Y voltage; the follower lag is X against Y
 alter vys acmag=1
 ac lin 1 60meg 60meg
-let lag60_deg_pos = -180/pi*phase(i(vzp)/v(yp))
-let lag60_deg_neg = 180-180/pi*cph(i(vzn)/v(yn))
-print lag60_deg_pos lag60_deg_neg
+let follower_lag_deg_pos = -180/pi*cph(v(xp)/v(yp))
+let follower_lag_deg_neg = -180/pi*cph(v(xn)/v(yn))
+let z_lag_deg_pos = -180/pi*phase(i(vzp)/v(yp))
+let z_lag_deg_neg = 180-180/pi*cph(i(vzn)/v(yn))
+print follower_lag_deg_pos follower_lag_deg_neg z_lag_deg_pos z_lag_deg_neg
 ac lin 1 10meg 10meg
 let cy_ff_pos = 1e15*imag(i(vyyp)/v(yp))/(2*pi*1e7)
 let cy_ff_neg = 1e15*imag(i(vyyn)/v(yn))/(2*pi*1e7)
