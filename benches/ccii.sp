@@ -32,13 +32,13 @@ vyyn yn1 yn 0
 * X LOADS
 * cl* is the 150 fF of the loop test and rtm*/ctm* the test pins; both stay at 1 aF until altered
 vxmp xp xpr 0
-xrxp xpr vcmp 0 rppd w=2u l=7.465u m=1 b=0
+xrxp xpr vcmp 0 rppd w=4u l=15.16u m=1 b=0
 ixp 0 xp dc 0 ac 0
 clp xp 0 1e-18
 rtmp xp tmp 300
 ctmp tmp 0 1e-18
 vxmn xn xnr 0
-xrxn xnr vcmn 0 rppd w=2u l=7.465u m=1 b=0
+xrxn xnr vcmn 0 rppd w=4u l=15.16u m=1 b=0
 ixn 0 xn dc 0 ac 0
 cln xn 0 1e-18
 rtmn xn tmn 300

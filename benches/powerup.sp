@@ -17,8 +17,8 @@ vcmsrc vcmsrc 0 pwl(0 0 1u 1.0)
 rcm vcmsrc vcm 2
 
 * INPUT AND LOAD
-* The previous stage runs from vdda, so its 1.0 V output level ramps with vdda
-vlevel level 0 pwl(0 0 1u 1.0)
+* The previous stage may be up first, so the input sits at 1.0 V from time zero
+vlevel level 0 1.0
 vsrc src level dc 0 sin(0 0.1 10meg 6u)
 rsrc src inp 10
 cload out 0 1p

@@ -1,4 +1,4 @@
-Test-pin switches: transmission gate and level shifter
+Test-pin switches: NMOS test gate and level shifter
 
 .include ../build/netlist/tgate.spice
 .include ../build/netlist/lvl_shift.spice
@@ -12,21 +12,18 @@ rload pin vss 10meg
 
 * GATE ON, 10 UA DRAWN FROM THE PIN
 von_en on_en 0 {vdd}
-von_enb on_enb 0 0
 von_a on_a 0 1.0
-xg_on on_a on_b on_en on_enb sup_on 0 tgate
+xg_on on_a on_b on_en 0 tgate
 xt_on on_b 0 tester
 ion on_b 0 10u
-vsup_on sup_on 0 {vdd}
 
 * GATE OFF, CAPACITANCE AT 1.0 V AND LEAKAGE AT 1.24 V
 voff_en off_en 0 0
-voff_enb off_enb 0 {vdd}
 voff_a off_a 0 dc 1.0 ac 1
 voff_l leak_a 0 1.24
-xg_off off_a off_b off_en off_enb sup_on 0 tgate
+xg_off off_a off_b off_en 0 tgate
 xt_off off_b 0 tester
-xg_leak leak_a leak_b off_en off_enb sup_on 0 tgate
+xg_leak leak_a leak_b off_en 0 tgate
 xt_leak leak_b 0 tester
 
 * SHIFTER DELAY, TWO GATES AS LOAD
@@ -36,8 +33,8 @@ vin_d in_src 0 pulse(0 {vdd_lo} 10n 0.2n 0.2n 50n 200n)
 rin_d in_src in_d 200
 xls_d in_d out_d outb_d vdda_d vddd_d 0 lvl_shift
 vcm_d cm_d 0 1.0
-xgx_d cm_d pin_xd out_d outb_d vdda_d 0 tgate
-xgy_d cm_d pin_yd out_d outb_d vdda_d 0 tgate
+xgx_d cm_d pin_xd out_d 0 tgate
+xgy_d cm_d pin_yd out_d 0 tgate
 xtx_d pin_xd 0 tester
 xty_d pin_yd 0 tester
 
@@ -47,7 +44,6 @@ xty_d pin_yd 0 tester
 .param tsel=9u
 vdda1 vdda1 0 pwl(0 0 1u {vdd})
 vdda2 vdda2 0 pwl(0 0 1u {vdd})
-vddag vddag 0 pwl(0 0 1u {vdd})
 vddd1 vddd1 0 pwl(0 0 5u 0 6u {vdd_lo})
 vddd2 vddd2 0 pwl(0 0 5u 0 6u {vdd_lo})
 vin1 in1_src 0 0
@@ -57,13 +53,13 @@ rin2 in2_src in2 200
 xls1 in1 en1 enb1 vdda1 vddd1 0 lvl_shift
 xls2 in2 en2 enb2 vdda2 vddd2 0 lvl_shift
 
-* conveyor nodes come up with vdda
-vcm cm_src 0 pwl(0 0 1u 1.0)
+* Ladder node live at 1.0 V from time zero, as when the previous stage is up first
+vcm cm_src 0 1.0
 rcm cm_src cm 20
-xgx1 cm gx1 en1 enb1 vddag 0 tgate
-xgy1 cm gy1 en1 enb1 vddag 0 tgate
-xgx2 cm gx2 en2 enb2 vddag 0 tgate
-xgy2 cm gy2 en2 enb2 vddag 0 tgate
+xgx1 cm gx1 en1 0 tgate
+xgy1 cm gy1 en1 0 tgate
+xgx2 cm gx2 en2 0 tgate
+xgy2 cm gy2 en2 0 tgate
 vmx1 gx1 px1 0
 vmy1 gy1 py1 0
 vmx2 gx2 px2 0

@@ -11,6 +11,18 @@ set search_vdd 3.3
 set search_vdd_lo 1.2
 set target_mhz 59.56
 
+# TYPED CODE
+# A mismatch sample keeps its draw through alterparam and reset, so it cannot search. It takes the
+# typical corner's code from the command line instead and prints its corner under its own name.
+set typed {}
+if {$argv ne {}} {
+    if {[llength $argv] != 2 || [lindex $argv 0] ne "--code" || [lindex $argv 1] ni $trim::codes} {
+        puts stderr "trim: usage: trim.tcl ?--code 0..7?"
+        exit 2
+    }
+    set typed [lindex $argv 1]
+}
+
 proc need {name} {
     if {![info exists ::env($name)] || $::env($name) eq {}} {
         puts stderr "trim: $name is not set; run this bench through signoff"
@@ -40,13 +52,23 @@ proc run_ngspice {deck log} {
     return [read_file $log]
 }
 
+proc fail {message log} {
+    puts stderr "trim: $message; see $log"
+    exit 1
+}
+
 set header [read_file [need SIGNOFF_HEADER]]
 set netlist [need SIGNOFF_NETLIST]
 set folder [need SIGNOFF_DIR]
 set stdcells $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+if {[catch {trim::core_source [read_file $netlist]} source]} {
+    puts stderr "trim: $netlist: $source"
+    exit 1
+}
 
 # FILTER AROUND THE LADDER
-# Reset is held, so the sequencer keeps every test gate off during the AC runs
+# The netlist comes first, so an extracted ccl3_core in it wins over the schematic one that the top includes.
+# Reset is held, so the sequencer keeps every test gate off during the AC runs.
 set circuit [string map [list @NETLIST@ $netlist @ROOT@ $root @STDCELLS@ $stdcells] {
 .include "@NETLIST@"
 .include "@STDCELLS@"
@@ -61,16 +83,17 @@ vstep tm_step 0 0
 }]
 
 # SEARCH AT 27 C AND 3.3 V
-set search_header $header
-foreach {pattern value} [list {(?m)^\.temp\s+\S+} ".temp $search_temp" \
-                              {(?m)^\.param\s+vdd\s*=\s*\S+} ".param vdd=$search_vdd" \
-                              {(?m)^\.param\s+vdd_lo\s*=\s*\S+} ".param vdd_lo=$search_vdd_lo"] {
-    if {![regsub $pattern $search_header $value search_header]} {
-        puts stderr "trim: the header has no line for '$value'"
-        exit 1
+if {$typed eq {}} {
+    set search_header $header
+    foreach {pattern value} [list {(?m)^\.temp\s+\S+} ".temp $search_temp" \
+                                  {(?m)^\.param\s+vdd\s*=\s*\S+} ".param vdd=$search_vdd" \
+                                  {(?m)^\.param\s+vdd_lo\s*=\s*\S+} ".param vdd_lo=$search_vdd_lo"] {
+        if {![regsub $pattern $search_header $value search_header]} {
+            puts stderr "trim: the header has no line for '$value'"
+            exit 1
+        }
     }
-}
-write_file $folder/search.sp "* trim search\n$search_header\n.param code=0\n$circuit
+    write_file $folder/search.sp "* trim search\n$search_header\n.param code=0\n$circuit
 .control
 op
 let supply = v(vdda)
@@ -78,7 +101,7 @@ echo \"search_vdd = \$&supply\"
 foreach code 0 1 2 3 4 5 6 7
   alterparam code = \$code
   reset
-  ac dec 50 100k 1g
+  ac dec 100 100k 1g
   let relative = vdb(out) - vdb(out)\[0\]
   meas ac corner when relative=-3.0103 fall=1
   echo \"f3db_code\$code = \$&corner\"
@@ -86,22 +109,28 @@ end
 .endc
 .end
 "
-set log [run_ngspice $folder/search.sp $folder/search.log]
-if {[catch {
-    trim::check_conditions $log $search_temp $search_vdd
-    set table [trim::search_table $log]
-    set code [trim::pick $table $target_mhz]
-} message]} {
-    puts stderr "trim: $message; see $folder/search.log"
-    exit 1
+    set log [run_ngspice $folder/search.sp $folder/search.log]
+    if {[catch {
+        trim::check_conditions $log $search_temp $search_vdd
+        trim::check_core_kept $log $source
+        set table [trim::search_table $log]
+        set code [trim::pick $table $target_mhz]
+    } message]} {
+        fail $message $folder/search.log
+    }
+    foreach candidate $trim::codes mhz $table {
+        puts [format "search_code%d_mhz = %.4f" $candidate $mhz]
+    }
+    set f27 [lindex $table $code]
+    puts "code = $code"
+    puts [format "f27_mhz = %.4f" $f27]
+} else {
+    set code $typed
+    puts "code = $code"
 }
-foreach candidate $trim::codes mhz $table {
-    puts [format "search_code%d_mhz = %.4f" $candidate $mhz]
-}
-puts "code = $code"
-puts [format "f27_mhz = %.4f" [lindex $table $code]]
 
 # RESPONSE AT THE RUN'S CONDITIONS
+# Same sweep as the search, so the drift from 27 C is not a matter of interpolation
 write_file $folder/response.sp "* trim response, code $code\n$header\n.param code=$code\n$circuit
 .control
 ac dec 100 100k 1g
@@ -109,29 +138,43 @@ let relative = vdb(out) - vdb(out)\[0\]
 meas ac corner when relative=-3.0103 fall=1
 meas ac gain30 find relative at=30e6
 meas ac gain240 find relative at=240e6
+meas ac peak max relative
 let corner_mhz = corner/1e6
 let attenuation = -gain240
-echo \"f3db_mhz = \$&corner_mhz\"
+echo \"corner_mhz = \$&corner_mhz\"
 echo \"gain30_rel_db = \$&gain30\"
 echo \"atten240_db = \$&attenuation\"
+echo \"peak_db = \$&peak\"
 .endc
 .end
 "
 set log [run_ngspice $folder/response.sp $folder/response.log]
 if {[catch {
-    set corner [trim::figure $log f3db_mhz]
-    foreach name {gain30_rel_db atten240_db} {
-        puts "$name = [trim::figure $log $name]"
+    trim::check_core_kept $log $source
+    set corner [trim::figure $log corner_mhz]
+    foreach name {gain30_rel_db atten240_db peak_db} {
+        set figures($name) [trim::figure $log $name]
     }
 } message]} {
-    puts stderr "trim: $message; see $folder/response.log"
-    exit 1
+    fail $message $folder/response.log
+}
+foreach name {gain30_rel_db atten240_db peak_db} {
+    puts "$name = $figures($name)"
 }
 
+# TYPED-CODE RUNS
+if {$typed ne {}} {
+    puts "f3db_typed_mhz = $corner"
+    exit 0
+}
+
+# DRIFT FROM 27 C AND 3.3 V
+puts [format "drift_pct = %.4f" [expr {100.0 * ($corner / $f27 - 1.0)}]]
+
 # EXTRACTED CORE ONLY
-# The corner row is judged on the drawn core. Until signoff hands this bench an extracted ccl3_core,
-# the schematic corner is printed under its own name and f3db_mhz stays unprinted, so that row stays open.
-if {[regexp -nocase {(?n)^\s*\.subckt\s+ccl3_core\s} [read_file $netlist]]} {
+# The corner row is judged on the drawn core. With a schematic ccl3_core, the corner is printed under
+# its own name and f3db_mhz stays unprinted, so that row stays open.
+if {$source eq "extracted"} {
     puts "f3db_mhz = $corner"
 } else {
     puts "f3db_schematic_mhz = $corner"

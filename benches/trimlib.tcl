@@ -79,3 +79,67 @@ proc trim::check_conditions {text temp vdd} {
     }
     return [expr {[llength $temps] / 2}]
 }
+
+# CORE SOURCE
+# The extracted ccl3_core is flat, the schematic one instantiates the project's conveyors and banks.
+# Returns extracted, schematic, or absent when the netlist does not define ccl3_core at all.
+proc trim::core_source {netlist} {
+    set body {}
+    set inside 0
+    set found 0
+    foreach line [split [string map {"\n+" " "} $netlist] \n] {
+        set line [string trim $line]
+        if {[regexp -nocase {^\.subckt\s+ccl3_core(\s|$)} $line]} {
+            if {$found} {
+                error "ccl3_core is defined twice in the netlist"
+            }
+            set inside 1
+            set found 1
+            continue
+        }
+        if {$inside && [regexp -nocase {^\.ends} $line]} {
+            set inside 0
+            continue
+        }
+        if {$inside} {
+            lappend body $line
+        }
+    }
+    if {!$found} {
+        return absent
+    }
+    if {$inside} {
+        error "ccl3_core has no .ends"
+    }
+    if {$body eq {}} {
+        error "ccl3_core is empty"
+    }
+    foreach line $body {
+        if {![regexp -nocase {^x} $line]} {
+            continue
+        }
+        set words {}
+        foreach word [lrange $line 1 end] {
+            if {[string first = $word] >= 0} {
+                break
+            }
+            lappend words $word
+        }
+        if {[string tolower [lindex $words end]] in {ccii_pos ccii_neg cap_bank1 cap_bank2 cap_bank3}} {
+            return schematic
+        }
+    }
+    return extracted
+}
+
+# The netlist is included ahead of the SPICE levels, so a ccl3_core that it defines must be the one kept
+proc trim::check_core_kept {log source} {
+    set dropped [regexp {redefinition of \.subckt ccl3_core, ignored} $log]
+    if {$source ne "absent" && !$dropped} {
+        error "no redefinition warning for ccl3_core in the log, so the $source core may not be the one simulated"
+    }
+    if {$source eq "absent" && $dropped} {
+        error "ccl3_core was defined twice, but the netlist holds none"
+    }
+    return $source
+}

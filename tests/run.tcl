@@ -2,8 +2,12 @@
 # Runs every tests/test_*.tcl and prints one summary line.
 
 package require tcltest
-tcltest::configure -verbose {pass error} -singleproc 1
 set here [file dirname [file normalize [info script]]]
+
+# Run folders of the tests stay under build/
+set scratch [file join [file dirname $here] build tests]
+file mkdir $scratch
+tcltest::configure -verbose {pass error} -singleproc 1 -tmpdir $scratch
 set files [lsort [glob -nocomplain -directory $here test_*.tcl]]
 if {$files eq {}} {
     puts stderr "no test files in $here"

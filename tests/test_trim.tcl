@@ -107,3 +107,54 @@ test conditions-supply "a search that ran at 3.0 V fails" -body {
 test conditions-no-supply "a search log without its supply line fails" -body {
     trim::check_conditions [damaged {(?n)^search_vdd = .*$} {}] 27 3.3
 } -returnCodes error -match glob -result "*not in the log*"
+
+# CORE SOURCE
+set schematic_core {
+.subckt ccl3_core inp out vcm trim0 trim1 trim2 vbp vcp vbn vcn n1 n2 x1 x2 x3 x4 vdda vss
+xrs inp n1 vss rppd w=4u l=15.16u b=0 m=1
+xu1 n1 x1 n2 vdda vss vbp vcp vbn vcn ccii_pos
+xc2 n2 trim0 trim1 trim2 vss cap_bank2
+.ends ccl3_core
+}
+set flat_core {
+.subckt ccl3_core inp out vcm trim0 trim1 trim2 vbp vcp vbn vcn n1 n2 x1 x2 x3 x4 vdda vss
+X0 n1 x1 xu1_cs xu1_cs sg13_hv_pmos w=10u l=0.5u
+X1 inp n1 vss rppd w=4u l=15.16u
++ b=0
+C0 n2 vss 1.2f
+.ends
+}
+
+test core-schematic "a core that instantiates the conveyors is the schematic" -body {
+    trim::core_source $schematic_core
+} -result schematic
+
+test core-extracted "a flat core of kit devices is the extracted one" -body {
+    trim::core_source $flat_core
+} -result extracted
+
+test core-absent "a netlist of leaves alone holds no core" -body {
+    trim::core_source ".subckt ccii_pos y x z vdda vss vbp vcp vbn vcn\nX0 a b c d sg13_hv_nmos w=1u l=1u\n.ends"
+} -result absent
+
+test core-bank-only "one bank instance is enough to call a core schematic" -body {
+    trim::core_source [string map {ccii_pos sg13_hv_pmos} $schematic_core]
+} -result schematic
+
+test core-twice "two definitions of the core fail" -body {
+    trim::core_source "$flat_core\n$schematic_core"
+} -returnCodes error -match glob -result "*defined twice*"
+
+test core-unclosed "a core without .ends fails" -body {
+    trim::core_source [string map {.ends {}} $flat_core]
+} -returnCodes error -match glob -result "*no .ends*"
+
+test core-kept-extracted "an extracted core needs the redefinition warning in the log" -body {
+    list [trim::check_core_kept "Warning: redefinition of .subckt ccl3_core, ignored\n" extracted] \
+         [catch {trim::check_core_kept "Circuit: trim response\n" extracted}]
+} -result {extracted 1}
+
+test core-kept-absent "a second definition without a core in the netlist fails" -body {
+    list [trim::check_core_kept "Circuit: trim response\n" absent] \
+         [catch {trim::check_core_kept "Warning: redefinition of .subckt ccl3_core, ignored\n" absent}]
+} -result {absent 1}

@@ -6,7 +6,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 # SEARCH RUNS
 # The search must not follow the run's supply or temperature, so the slow and fast ends of the
 # typical process pick one code. This runs the real bench on the built netlists, outside signoff.
-proc trim_run {temp vdd vdd_lo {drop {}}} {
+proc trim_run {temp vdd vdd_lo {drop {}} {arguments {}}} {
     set folder [file join [tcltest::temporaryDirectory] trim_${temp}_${vdd}]
     file delete -force $folder
     file mkdir $folder
@@ -39,7 +39,7 @@ proc trim_run {temp vdd vdd_lo {drop {}}} {
             unset -nocomplain ::env($name)
         }
     }
-    set status [catch {exec tclsh [file join $::root benches trim.tcl] 2>@1} output]
+    set status [catch {exec tclsh [file join $::root benches trim.tcl] {*}$arguments 2>@1} output]
     foreach {name value} $environment {
         unset -nocomplain ::env($name)
     }
@@ -63,3 +63,14 @@ test search-no-header "without SIGNOFF_HEADER the bench stops with a clear error
     lassign [trim_run 27 3.3 1.2 SIGNOFF_HEADER] status output
     list $status [string match "*SIGNOFF_HEADER is not set*" $output]
 } -result {1 1}
+
+test typed-code "a typed code skips the search and prints its corner under its own name" -body {
+    lassign [trim_run 27 3.3 1.2 {} {--code 3}] status output
+    list $status [printed_code $output] [regexp -line {^f3db_typed_mhz = [0-9.]+$} $output] \
+        [regexp {search_code} $output] [file exists [file join [tcltest::temporaryDirectory] trim_27_3.3 search.log]]
+} -result {0 3 1 0 0}
+
+test typed-code-range "a code outside 0 to 7 stops with the usage and runs nothing" -body {
+    lassign [trim_run 27 3.3 1.2 {} {--code 9}] status output
+    list $status [string match "*usage*" $output] [file exists [file join [tcltest::temporaryDirectory] trim_27_3.3 response.log]]
+} -result {1 1 0}
