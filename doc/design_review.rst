@@ -108,3 +108,84 @@ Second review
      - The trim bench prints f3db_mhz only when signoff hands it an extracted ccl3_core. Until then it prints
        trim.f3db_schematic_mhz, and the row stays on the pending list.
      - f3db_trim pending on the drawn core; benches/trim.tcl
+
+Review of the first cut
+-----------------------
+
+The first transistor-level cut was run at every corner, at process points and with mismatch outside the
+sign-off run, and its netlists and benches were read. The plan was then changed and read once more
+against the specification (R14 to R19).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - The code is chosen per process corner, so mismatch is never trimmed. Ten samples at typical with
+       code 3 gave 58.8 to 62.5 MHz (sigma 1.8 %), so 3 sigma adds 5.3 % to the quantisation.
+     - serious
+     - The corner budget carries a mismatch line, and the Z gain and resistor matching are sized for it
+       (R14, R15).
+     - rows corner_mismatch and function_mismatch (10 samples at typical, code 3 typed in)
+   * - R11
+     - The follower lagged 14 deg at 60 MHz and Z copied an 11 deg lead, so the small net lag drifted
+       with gm. The corner rose 3.8 % from 0 C to 105 C, peaked 0.78 dB at ff, 105 C and 3.6 V, and the
+       capacitors had been scaled to 1.153 times nominal to hide the lag.
+     - serious
+     - A follower of at least 1 GHz, so that both terms are small, nominal capacitors, peaking of 0.2 dB
+       at most and a drift of 0.5 % at most. The bias stays as specified.
+     - rows ccii_follower_lag_pos/neg, ccii_z_lag_pos/neg, trim_drift, trim_peaking, f3db_trim
+   * - R12
+     - With the input at 1.0 V while vdda ramps, the PMOS of a Y test gate (gate and body on vdda)
+       conducted 9.1 uA into test_y at the slow corner. The first bench ramped the input with vdda.
+     - serious
+     - The test gates are NMOS only. With vdda collapsed their gates sit at 0 V, and 3.3 V of gate drive
+       covers the 0.76 to 1.24 V swing.
+     - rows powerup_pin_current and shifter_wake (both benches hold their node at 1.0 V from time zero)
+   * - R13
+     - The seq, switches, powerup and ccii benches had no rows, so the sign-off run never ran them.
+     - serious
+     - Project rows in signoff/lpf3.toml for each.
+     - rows seq_errors, shifter_wake, powerup_pin_current, powerup_pass and the ccii rows
+   * - R14
+     - The output device and its Z copy share the follower's second-pole node. A 1 GHz loop with 60 deg
+       of margin limits their gate area to about 75 um2, which leaves 0.9 to 1.1 % of Z gain sigma.
+     - serious
+     - The output device and its copies are sized for speed. Matching area goes where it loads no fast
+       node (the inverting mirror, degeneration, the resistors).
+     - ccii rows (follower lag, loop margin), corner_mismatch
+   * - R15
+     - With the six rppd at 2 by 7.5 um, the resistors alone gave 0.30 % of corner sigma, and the
+       mismatch line did not close (9.3 % between codes 1 and 2).
+     - serious
+     - Four times the rppd area (w=4u l=15.16u), corner sigma of 0.8 % at most, and a budget that states
+       how far a part between codes 1 and 2 holds.
+     - corner_mismatch; make between (sweeps/)
+   * - R16
+     - A window of +/-1 deg on the net Z lag forbade the lead that centres code 3.
+     - minor
+     - The window is +/-1 deg about the typical value, and code 4 is not used.
+     - rows ccii_z_lag_pos/neg at both temperature and supply ends of every corner
+   * - R17
+     - An X resistance of 20 Ohm at 60 MHz needs a 3 GHz loop.
+     - minor
+     - The target bounds the real part of the X impedance.
+     - rows ccii_rx_pos/neg
+   * - R18
+     - A mismatch sample cannot search without its mismatch, because a sampled run keeps its draw
+       through alterparam and reset.
+     - minor
+     - The typical code is typed into the mismatch benches, and a row fails when the search at typical
+       picks another.
+     - bench trim_mismatch (trim.tcl --code 3), func (code 3), row trim_code_typical;
+       tests/test_trim_run.tcl (typed-code, typed-code-range)
+   * - R19
+     - Four conveyors at 1.2 mA and the bias came to 5.08 mA against a 5 mA target.
+     - minor
+     - ccii_pos 1.05 mA, ccii_neg 1.35 mA and 5.2 mA in all at typical.
+     - rows ccii_current_pos/neg, idd
