@@ -4,4 +4,4 @@
 
 **Cause**: the PMOS of each Y gate has its body and its gate (enb) at vdda. While vdda is below the ladder node, the node at 1.0 V is the PMOS source, so Vsg is about 0.8 V and the channel conducts into the tester load. The drain-to-well junction is forward biased as well.
 
-**Fix**: none in the circuit yet. The bench now ramps the input level with vdda, as the previous stage on the same supply does, and the hot-input case is listed as open. A gate whose PMOS body follows the higher of vdda and the pin, or an NMOS-only Y gate, would remove it.
+**Fix**: every test gate is now an NMOS alone (xschem/tgate.sch, 12/0.6 um, two fingers), with its gate driven from the level shifter at 3.3 V. With vdda collapsed the gate sits at 0 V, so no channel forms from a ladder node at 0.76 to 1.24 V, and there is no PMOS well to forward bias. The 3.3 V gate drive keeps the on resistance at 228 to 380 Ohm over 0.76 to 1.24 V at the slow corner (`signoff sim signoff/lpf3.toml switches --corner slow`, commit baef798). The powerup bench holds the input at 1.0 V from time zero, and its row powerup_pin_current (at most 1 uA) reads 0.23 uA at the slow corner (`signoff sim signoff/lpf3.toml powerup --corner slow`, commit baef798).
