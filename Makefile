@@ -6,7 +6,7 @@ CONFIG := signoff/lpf3.toml
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic sim test clean
+.PHONY: all netlists logic sim test clean rules between crossings
 .DELETE_ON_ERROR:
 
 all: netlists logic sim
@@ -42,3 +42,15 @@ test: netlists logic
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
 	done
+
+# LAYOUT RULES
+rules:
+	tclsh layout/rules.tcl build/layout/ccl3_core.gds
+
+# SWEEPS
+# Long runs outside CI; each rewrites its table in sweeps/
+between: netlists logic
+	tclsh sweeps/between.tcl
+
+crossings: netlists logic
+	tclsh sweeps/crossings.tcl
