@@ -3,6 +3,9 @@ namespace eval sweep {
     variable lanes 2
 }
 
+# signoff reads every path of a configuration from the project's root
+cd $sweep::root
+
 # Every run gets a configuration of its own, so each has its own run folder under build/signoff.
 # It includes the project's configuration and adds one corner.
 proc sweep::configure {folder name corner} {
@@ -27,6 +30,17 @@ proc sweep::configure {folder name corner} {
     puts $channel [join $lines \n]
     close $channel
     return $path
+}
+
+# signoff refuses to set the supply of a deck that never reads {vdd} (seq runs on vdd_lo alone)
+proc sweep::settings {bench temp vdd} {
+    variable root
+    set settings [list temp=$temp]
+    set deck [file join $root benches $bench.sp]
+    if {![file exists $deck] || [string match "*\{vdd\}*" [read_file $deck]]} {
+        lappend settings vdd=$vdd
+    }
+    return $settings
 }
 
 proc sweep::read_file {path} {
@@ -58,13 +72,15 @@ proc sweep::figures {text} {
 }
 
 # RUN POOL
-# Each job is one signoff sim call on one core. A bench with rows over temperature and supply gets both
-# as --at, because without it signoff sim runs every end of those rows at once.
+# Each job is one signoff sim call on one core, in the order given: key, configuration, bench, corner and
+# its --at settings. A job passes its temperature and supply as --at, because otherwise signoff sim runs
+# the bench at every end of its rows' at lists.
 proc sweep::run_all {jobs} {
     variable lanes
     variable queue $jobs
     variable running 0
     variable results {}
+    variable begun {}
     variable started [clock seconds]
     while {$running < $lanes && [llength $queue]} {
         start_next
@@ -79,12 +95,14 @@ proc sweep::start_next {} {
     variable root
     variable queue
     variable running
+    variable begun
     set queue [lassign $queue job]
-    lassign $job key config bench corner temp vdd
+    lassign $job key config bench corner settings
     set command [list signoff sim -j 1 $config $bench --corner $corner]
-    if {$temp ne {}} {
-        lappend command --at temp=$temp --at vdd=$vdd
+    foreach setting $settings {
+        lappend command --at $setting
     }
+    dict set begun $key [clock seconds]
     set channel [open "|$command 2>@1" r]
     fconfigure $channel -blocking 0
     fileevent $channel readable [list sweep::collect $channel $key {}]
@@ -96,15 +114,22 @@ proc sweep::collect {channel key text} {
     variable running
     variable results
     variable started
+    variable begun
     append text [read $channel]
     if {![eof $channel]} {
         fileevent $channel readable [list sweep::collect $channel $key $text]
         return
     }
     fconfigure $channel -blocking 1
-    set status [catch {close $channel}]
-    dict set results $key [list $status $text]
-    puts stderr [format "%5d s  %-40s %s" [expr {[clock seconds] - $started}] $key [expr {$status ? "failed" : "done"}]]
+    set status 0
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+    }
+    set now [clock seconds]
+    set seconds [expr {$now - [dict get $begun $key]}]
+    dict set results $key [list $status $text $seconds]
+    puts stderr [format "%5d s  %-40s exit %d after %d s" [expr {$now - $started}] $key $status $seconds]
     if {[llength $queue]} {
         start_next
     }
@@ -131,8 +156,17 @@ proc sweep::limit {jobs} {
     return $jobs
 }
 
-proc sweep::write {path text} {
+# A whole sweep rewrites its committed table in sweeps/; a run cut short by SWEEP_LIMIT writes under build/
+proc sweep::write {name whole text} {
+    variable root
+    if {$whole} {
+        set path [file join $root sweeps $name]
+    } else {
+        set path [file join $root build sweeps $name]
+    }
+    file mkdir [file dirname $path]
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
+    return $path
 }
