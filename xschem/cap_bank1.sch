@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {FIXED PART} -60 -120 0 0 0.3 0.3 {}
-T {35.97 um square, 1.947 pF: 0.7 Cn less 0.145 pF at n1 (Cy of u1, Cz of u4, one off gate, wire) and seven off residuals} -60 -90 0 0 0.2 0.2 {}
+T {32.95 um square, 1.634 pF: 0.7 Cn less 0.171 pF at n1 (Cy of u1, Cz of u4, one off gate, wire) and seven off residuals} -60 -90 0 0 0.2 0.2 {}
 T {SWITCHED UNITS} 200 -120 0 0 0.3 0.3 {}
-T {13.36 um cells of 269.9 fF: on minus off is one 262.5 fF unit (0.0857 Cn), since an off cell keeps 7.4 fF through the switch drain} 200 -90 0 0 0.2 0.2 {}
+T {12.47 um cells of 235.2 fF: on minus off is one 227.5 fF unit (0.0857 Cn), since an off cell keeps 7.4 fF through the switch drain} 200 -90 0 0 0.2 0.2 {}
 T {16 um of switch per cell: 88 ohm, 0.45 deg at 60 MHz, 8 fF drain} 200 -60 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -200 0 1 {name=p1 lab=top}
 C {ipin.sym} -200 -160 0 0 {name=p2 lab=trim0}
@@ -16,16 +16,16 @@ C {ipin.sym} -200 -100 0 0 {name=p4 lab=trim2}
 C {iopin.sym} -200 -60 0 1 {name=p5 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C0
 model=cap_cmim
-w=35.97e-6
-l=35.97e-6
+w=32.95e-6
+l=32.95e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=top}
 C {lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C1
 model=cap_cmim
-w=13.36e-6
-l=13.36e-6
+w=12.47e-6
+l=12.47e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 1 {name=l3 sig_type=std_logic lab=top}
@@ -43,16 +43,16 @@ C {lab_pin.sym} 200 180 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 200 150 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C2
 model=cap_cmim
-w=13.36e-6
-l=13.36e-6
+w=12.47e-6
+l=12.47e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 1 {name=l9 sig_type=std_logic lab=top}
 C {lab_pin.sym} 400 30 0 1 {name=l10 sig_type=std_logic lab=bot1}
 C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=C3
 model=cap_cmim
-w=13.36e-6
-l=13.36e-6
+w=12.47e-6
+l=12.47e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 1 {name=l11 sig_type=std_logic lab=top}
@@ -70,32 +70,32 @@ C {lab_pin.sym} 450 180 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 450 150 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=C4
 model=cap_cmim
-w=13.36e-6
-l=13.36e-6
+w=12.47e-6
+l=12.47e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 700 -30 0 1 {name=l17 sig_type=std_logic lab=top}
 C {lab_pin.sym} 700 30 0 1 {name=l18 sig_type=std_logic lab=bot2}
 C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C5
 model=cap_cmim
-w=13.36e-6
-l=13.36e-6
+w=12.47e-6
+l=12.47e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l19 sig_type=std_logic lab=top}
 C {lab_pin.sym} 800 30 0 1 {name=l20 sig_type=std_logic lab=bot2}
 C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=C6
 model=cap_cmim
-w=13.36e-6
-l=13.36e-6
+w=12.47e-6
+l=12.47e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 900 -30 0 1 {name=l21 sig_type=std_logic lab=top}
 C {lab_pin.sym} 900 30 0 1 {name=l22 sig_type=std_logic lab=bot2}
 C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=C7
 model=cap_cmim
-w=13.36e-6
-l=13.36e-6
+w=12.47e-6
+l=12.47e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 1 {name=l23 sig_type=std_logic lab=top}

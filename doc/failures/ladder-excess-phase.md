@@ -8,4 +8,4 @@
 
 **Tried and dropped**: in the trim bench at typical, 27 C and 3.3 V, a 100 Ohm rppd in series with the n2 capacitor for phase lead centred code 3 at 62.9 MHz with the nominal capacitors, but it puts 10 kOhm across the simulated inductor. Droop at 30 MHz went to -0.43 dB and the 240 MHz attenuation to 30.1 dB, too close to both limits.
 
-**Still open**: the capacitors are larger than the nominal values by the same 15 %. Faster conveyors (more loop gain at 60 MHz, see ccii-x-resistance.md) would bring them back.
+**Since then**: the banks are back at the nominal values (codes 0 and 7 give 0.70 and 1.30 times 2.65, 5.3 and 2.65 pF for the whole node within 0.2 %, banks bench at typical), and the net Z lead of about 1.6 deg per conveyor puts typical on code 3 at 59.25 MHz. The conveyors' lag still drifts with temperature (see ccii-follower-speed.md).
