@@ -4,100 +4,121 @@ K {}
 V {}
 S {}
 E {}
-T {no tail cascode: no room at 3.0 V} -40 -80 0 0 0.2 0.2 {}
-T {bulk on the common source} 240 -80 0 0 0.2 0.2 {}
-T {load cascodes on vcn} 1020 -80 0 0 0.2 0.2 {}
-T {output device, 300 uA standing} 1800 -80 0 0 0.2 0.2 {}
-T {300 uA source} 240 180 0 0 0.2 0.2 {}
-T {cascode compensation into n2} 1020 180 0 0 0.2 0.2 {}
-T {vbn is not used} -400 160 0 0 0.2 0.2 {}
-C {ipin.sym} -400 -200 0 0 {name=p1 lab=y}
-C {iopin.sym} -400 -160 0 0 {name=p2 lab=x}
-C {iopin.sym} -400 -120 0 0 {name=p3 lab=z}
-C {iopin.sym} -400 -80 0 0 {name=p4 lab=vdda}
-C {iopin.sym} -400 -40 0 0 {name=p5 lab=vss}
-C {iopin.sym} -400 0 0 0 {name=p6 lab=vbp}
-C {iopin.sym} -400 40 0 0 {name=p7 lab=vcp}
-C {iopin.sym} -400 80 0 0 {name=p8 lab=vbn}
-C {iopin.sym} -400 120 0 0 {name=p9 lab=vcn}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MT l=2u w=138u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=cs}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 0 0 0 {name=M1 l=0.5u w=125u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 30 0 1 {name=l5 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 240 0 0 0 {name=l6 sig_type=std_logic lab=x}
-C {lab_pin.sym} 280 -30 0 1 {name=l7 sig_type=std_logic lab=cs}
-C {lab_pin.sym} 280 0 0 1 {name=l8 sig_type=std_logic lab=cs}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 0 0 0 {name=M2 l=0.5u w=125u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 30 0 1 {name=l9 sig_type=std_logic lab=a}
-C {lab_pin.sym} 500 0 0 0 {name=l10 sig_type=std_logic lab=y}
-C {lab_pin.sym} 540 -30 0 1 {name=l11 sig_type=std_logic lab=cs}
-C {lab_pin.sym} 540 0 0 1 {name=l12 sig_type=std_logic lab=cs}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 0 0 0 {name=ML1 l=0.45u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 -30 0 1 {name=l13 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 760 0 0 0 {name=l14 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 800 30 0 1 {name=l15 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 800 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 0 0 0 {name=MLC1 l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 -30 0 1 {name=l17 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 1020 0 0 0 {name=l18 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 1060 30 0 1 {name=l19 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1060 0 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 0 0 0 {name=ML2 l=0.45u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 -30 0 1 {name=l21 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 1280 0 0 0 {name=l22 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 1320 30 0 1 {name=l23 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1320 0 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 0 0 0 {name=MLC2 l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 -30 0 1 {name=l25 sig_type=std_logic lab=a}
-C {lab_pin.sym} 1540 0 0 0 {name=l26 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 1580 30 0 1 {name=l27 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 1580 0 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1820 0 0 0 {name=MO l=0.45u w=100u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1840 -30 0 1 {name=l29 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 1800 0 0 0 {name=l30 sig_type=std_logic lab=a}
-C {lab_pin.sym} 1840 30 0 1 {name=l31 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1840 0 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=MOC l=0.45u w=100u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 230 0 1 {name=l33 sig_type=std_logic lab=x}
-C {lab_pin.sym} -20 260 0 0 {name=l34 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 20 290 0 1 {name=l35 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 20 260 0 1 {name=l36 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 260 0 0 {name=MPX l=2u w=276u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 290 0 1 {name=l37 sig_type=std_logic lab=px}
-C {lab_pin.sym} 240 260 0 0 {name=l38 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 280 230 0 1 {name=l39 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 280 260 0 1 {name=l40 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 260 0 0 {name=MPXC l=0.5u w=48u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 290 0 1 {name=l41 sig_type=std_logic lab=x}
-C {lab_pin.sym} 500 260 0 0 {name=l42 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 540 230 0 1 {name=l43 sig_type=std_logic lab=px}
-C {lab_pin.sym} 540 260 0 1 {name=l44 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 260 0 0 {name=MZ l=0.45u w=100u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 230 0 1 {name=l45 sig_type=std_logic lab=z1}
-C {lab_pin.sym} 760 260 0 0 {name=l46 sig_type=std_logic lab=a}
-C {lab_pin.sym} 800 290 0 1 {name=l47 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 800 260 0 1 {name=l48 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1040 260 0 0 {name=CC model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
-C {lab_pin.sym} 1040 230 0 0 {name=l49 sig_type=std_logic lab=x}
-C {lab_pin.sym} 1040 290 0 0 {name=l50 sig_type=std_logic lab=cc}
-C {sg13g2_pr/rppd.sym} 1300 260 0 0 {name=RC w=2u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1300 230 0 0 {name=l51 sig_type=std_logic lab=cc}
-C {lab_pin.sym} 1300 290 0 0 {name=l52 sig_type=std_logic lab=n2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 260 0 0 {name=MZC l=0.45u w=100u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 230 0 1 {name=l53 sig_type=std_logic lab=z}
-C {lab_pin.sym} 1540 260 0 0 {name=l54 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 1580 290 0 1 {name=l55 sig_type=std_logic lab=z1}
-C {lab_pin.sym} 1580 260 0 1 {name=l56 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1820 260 0 0 {name=MPZ l=2u w=276u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1840 290 0 1 {name=l57 sig_type=std_logic lab=pz}
-C {lab_pin.sym} 1800 260 0 0 {name=l58 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1840 230 0 1 {name=l59 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1840 260 0 1 {name=l60 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=MPZC l=0.5u w=48u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 550 0 1 {name=l61 sig_type=std_logic lab=z}
-C {lab_pin.sym} -20 520 0 0 {name=l62 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 20 490 0 1 {name=l63 sig_type=std_logic lab=pz}
-C {lab_pin.sym} 20 520 0 1 {name=l64 sig_type=std_logic lab=vdda}
+T {300 uA tail (6 bias units), no cascode: no room at 3.0 V} 330 -280 0 0 0.2 0.2 {}
+T {60/0.45 pair: small gate load on X} 250 -230 0 0 0.2 0.2 {}
+T {L = 0.7 um load for DC gain} 420 100 0 0 0.2 0.2 {}
+T {40 um cascodes keep the compensation node low-ohmic} 420 -20 0 0 0.2 0.2 {}
+T {CC 16 um square, into the load cascode source} -60 -150 0 0 0.2 0.2 {}
+T {350 uA (7 units): linear to +/-275 uA at X} 640 -320 0 0 0.2 0.2 {}
+T {80/0.45: gate area at a set by speed} 640 100 0 0 0.2 0.2 {}
+T {CX sets the lead of the Z current (RC only)} 720 -100 0 0 0.2 0.2 {}
+T {CF adds lead from Y without loading X} 920 0 0 0 0.2 0.2 {}
+T {vbn is not used} -180 -140 0 0 0.2 0.2 {}
+N 240 -360 300 -360 {lab=vdda}
+N 300 -360 620 -360 {lab=vdda}
+N 620 -360 820 -360 {lab=vdda}
+N 300 -360 300 -290 {lab=vdda}
+N 300 -290 300 -260 {lab=vdda}
+N 300 -230 300 -190 {}
+N 220 -190 300 -190 {}
+N 300 -190 380 -190 {}
+N 220 -190 220 -160 {}
+N 380 -190 380 -160 {}
+N 40 -160 180 -160 {lab=y}
+N 220 -130 220 -100 {}
+N 220 -100 220 -70 {}
+N 220 -100 540 -100 {}
+N 540 -100 540 80 {}
+N 540 80 580 80 {}
+N 540 80 540 150 {}
+N 540 150 740 150 {}
+N 740 150 740 80 {}
+N 740 80 780 80 {}
+N 380 -130 380 -80 {}
+N 380 -80 380 -70 {}
+N 300 -80 380 -80 {}
+N 300 -80 300 80 {}
+N 260 80 300 80 {}
+N 300 80 340 80 {}
+N 380 -10 380 50 {}
+N 220 -10 220 20 {}
+N 220 20 220 50 {}
+N 120 20 220 20 {}
+N 120 -70 120 -40 {}
+N 220 110 220 200 {lab=vss}
+N 220 80 220 110 {lab=vss}
+N 380 110 380 200 {lab=vss}
+N 380 80 380 110 {lab=vss}
+N 160 200 220 200 {lab=vss}
+N 220 200 380 200 {lab=vss}
+N 380 200 620 200 {lab=vss}
+N 620 200 820 200 {lab=vss}
+N 620 110 620 200 {lab=vss}
+N 620 80 620 110 {lab=vss}
+N 620 -10 620 50 {}
+N 620 -190 620 -160 {lab=x}
+N 620 -160 620 -130 {lab=x}
+N 620 -130 620 -70 {lab=x}
+N 420 -160 620 -160 {lab=x}
+N 620 -160 700 -160 {lab=x}
+N 620 -130 700 -130 {lab=x}
+N 620 -360 620 -330 {lab=vdda}
+N 620 -330 620 -300 {lab=vdda}
+N 620 -270 620 -250 {}
+N 820 -360 820 -330 {lab=vdda}
+N 820 -330 820 -300 {lab=vdda}
+N 820 -270 820 -250 {}
+N 820 -190 820 -130 {lab=z}
+N 820 -130 820 -70 {lab=z}
+N 820 -130 940 -130 {lab=z}
+N 820 -10 820 20 {}
+N 820 20 820 50 {}
+N 820 20 900 20 {}
+N 820 110 820 200 {lab=vss}
+N 820 80 820 110 {lab=vss}
+C {ipin.sym} 40 -160 0 0 {name=p1 lab=y}
+C {iopin.sym} 700 -160 0 0 {name=p2 lab=x}
+C {iopin.sym} 940 -130 0 0 {name=p3 lab=z}
+C {iopin.sym} 240 -360 0 1 {name=p4 lab=vdda}
+C {iopin.sym} 160 200 0 1 {name=p5 lab=vss}
+C {iopin.sym} -120 -300 0 1 {name=p6 lab=vbp}
+C {iopin.sym} -120 -260 0 1 {name=p7 lab=vcp}
+C {iopin.sym} -120 -220 0 1 {name=p8 lab=vbn}
+C {iopin.sym} -120 -180 0 1 {name=p9 lab=vcn}
+C {sg13g2_pr/sg13_hv_pmos.sym} 280 -260 0 0 {name=MT l=2u w=276u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 -260 0 0 {name=l1 sig_type=std_logic lab=vbp}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -160 0 0 {name=M2 l=0.45u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -160 0 1 {name=M1 l=0.45u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -40 0 0 {name=MLC2 l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 -40 0 0 {name=l2 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 220 -40 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -40 0 1 {name=MLC1 l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -40 0 1 {name=l4 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 380 -40 0 0 {name=l5 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 80 0 1 {name=ML2 l=0.7u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 80 0 0 {name=ML1 l=0.7u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 120 -100 0 0 {name=CC model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+C {lab_pin.sym} 120 -130 0 0 {name=l6 sig_type=std_logic lab=x}
+C {sg13g2_pr/rppd.sym} 120 -10 0 0 {name=RC w=2u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -300 0 0 {name=MPX l=2u w=322u ng=28 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 -300 0 0 {name=l7 sig_type=std_logic lab=vbp}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -220 0 0 {name=MPXC l=0.5u w=48u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 -220 0 0 {name=l8 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 620 -220 0 1 {name=l9 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -40 0 0 {name=MOC l=0.45u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 -40 0 0 {name=l10 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 620 -40 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 80 0 0 {name=MO l=0.45u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 -100 0 0 {name=CX model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+C {lab_pin.sym} 700 -70 0 0 {name=l12 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -300 0 0 {name=MPZ l=2u w=322u ng=28 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 -300 0 0 {name=l13 sig_type=std_logic lab=vbp}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -220 0 0 {name=MPZC l=0.5u w=48u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 -220 0 0 {name=l14 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 820 -220 0 1 {name=l15 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -40 0 0 {name=MZC l=0.45u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 -40 0 0 {name=l16 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 820 -40 0 1 {name=l17 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 80 0 0 {name=MZ l=0.45u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 -10 0 0 {name=CF model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {lab_pin.sym} 900 -40 0 0 {name=l18 sig_type=std_logic lab=y}
