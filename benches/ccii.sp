@@ -97,8 +97,9 @@ alter vys acmag=1
 ac lin 1 60meg 60meg
 let follower_lag_deg_pos = -180/pi*cph(v(xp)/v(yp))
 let follower_lag_deg_neg = -180/pi*cph(v(xn)/v(yn))
+* ccii_neg's Z current is inverted, so its phase is taken of the negated current; both stay in (-180, 180]
 let z_lag_deg_pos = -180/pi*phase(i(vzp)/v(yp))
-let z_lag_deg_neg = 180-180/pi*cph(i(vzn)/v(yn))
+let z_lag_deg_neg = -180/pi*phase(-i(vzn)/v(yn))
 print follower_lag_deg_pos follower_lag_deg_neg z_lag_deg_pos z_lag_deg_neg
 ac lin 1 10meg 10meg
 let cy_ff_pos = 1e15*imag(i(vyyp)/v(yp))/(2*pi*1e7)
