@@ -5,11 +5,12 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches trimlib.tcl]
 
 # SEARCH SETTINGS
-# The target sits above 60 MHz by half the corner's drift from 27 C to the run's ends, measured at typical
+# The target sits below 60 MHz by the mean of the typical corner's drift to its 0 C and 105 C ends
+# (-1.28 % and +4.00 %), so that the two ends land symmetrically about 60 MHz
 set search_temp 27
 set search_vdd 3.3
 set search_vdd_lo 1.2
-set target_mhz 59.56
+set target_mhz 59.19
 
 # TYPED CODE
 # A mismatch sample keeps its draw through alterparam and reset, so it cannot search. It takes the
