@@ -4,168 +4,190 @@ K {}
 V {}
 S {}
 E {}
-T {300 uA tail (6 bias units), no cascode: no room at 3.0 V} 330 -280 0 0 0.2 0.2 {}
-T {60/0.45 pair: small gate load on X} 250 -230 0 0 0.2 0.2 {}
-T {L = 0.7 um load for DC gain} 420 100 0 0 0.2 0.2 {}
-T {40 um cascodes keep the compensation node low-ohmic} 420 -20 0 0 0.2 0.2 {}
-T {CC 17 um square, into the load cascode source} -60 -150 0 0 0.2 0.2 {}
-T {325 uA (6.5 units): linear to +/-275 uA at X} 640 -320 0 0 0.2 0.2 {}
-T {80/0.45: gate area at a set by speed} 640 100 0 0 0.2 0.2 {}
-T {CX 12 um: more lead, to offset the mirror's lag} 720 -100 0 0 0.2 0.2 {}
-T {CF adds lead from Y without loading X} 920 0 0 0 0.2 0.2 {}
-T {wide-swing mirror, 12/0.45 for speed} 840 -400 0 0 0.2 0.2 {}
-T {MPO at 0.99 of MPD centres the Z gain error over corners} 1040 -300 0 0 0.2 0.2 {}
-T {325 uA sink on vbn takes the standing current out of Z} 1040 100 0 0 0.2 0.2 {}
-T {12.5 uA local cascode line, CP holds it still} 1240 -400 0 0 0.2 0.2 {}
-T {vbp, vcp, vbn and vcn as in ccii_pos} -180 -140 0 0 0.2 0.2 {}
-N 240 -360 300 -360 {lab=vdda}
-N 300 -360 620 -360 {lab=vdda}
-N 620 -360 820 -360 {lab=vdda}
-N 820 -360 1020 -360 {lab=vdda}
-N 1020 -360 1220 -360 {lab=vdda}
-N 1220 -360 1300 -360 {lab=vdda}
-N 300 -360 300 -290 {lab=vdda}
-N 300 -290 300 -260 {lab=vdda}
-N 300 -230 300 -190 {}
-N 220 -190 300 -190 {}
-N 300 -190 380 -190 {}
+T {300 uA tail (6 bias units),} 380 -380 0 0 0.2 0.2 {}
+T {no cascode: no room at 3.0 V} 380 -362 0 0 0.2 0.2 {}
+T {60/0.45 pair: small} 20 -140 0 0 0.2 0.2 {}
+T {gate load on X} 20 -122 0 0 0.2 0.2 {}
+T {40 um cascodes keep the} -180 -50 0 0 0.2 0.2 {}
+T {compensation node low-ohmic} -180 -32 0 0 0.2 0.2 {}
+T {L = 0.7 um load for DC gain} 250 160 0 0 0.2 0.2 {}
+T {CC 17.5 um square, into} -180 20 0 0 0.2 0.2 {}
+T {the load cascode source} -180 38 0 0 0.2 0.2 {}
+T {325 uA (6.5 units):} 760 -380 0 0 0.2 0.2 {}
+T {linear to +/-275 uA at X} 760 -362 0 0 0.2 0.2 {}
+T {80/0.45: gate area} 740 150 0 0 0.2 0.2 {}
+T {at a set by speed} 740 168 0 0 0.2 0.2 {}
+T {CX 12 um: more lead, to} 900 20 0 0 0.2 0.2 {}
+T {offset the mirror's lag} 900 38 0 0 0.2 0.2 {}
+T {CF adds lead from Y} 1240 130 0 0 0.2 0.2 {}
+T {without loading X} 1240 148 0 0 0.2 0.2 {}
+T {wide-swing mirror,} 1240 -440 0 0 0.2 0.2 {}
+T {12/0.45 for speed} 1240 -422 0 0 0.2 0.2 {}
+T {MPO at 0.99 of MPD centres} 1470 -200 0 0 0.2 0.2 {}
+T {the Z gain error over corners} 1470 -182 0 0 0.2 0.2 {}
+T {325 uA sink on vbn takes the} 1470 150 0 0 0.2 0.2 {}
+T {standing current out of Z} 1470 168 0 0 0.2 0.2 {}
+T {12.5 uA local cascode line,} 1720 -440 0 0 0.2 0.2 {}
+T {CP holds it still} 1720 -422 0 0 0.2 0.2 {}
+T {vbp, vcp, vbn and vcn as in ccii_pos} -400 -140 0 0 0.2 0.2 {}
+N -40 -400 350 -400 {}
+N 350 -400 720 -400 {}
+N 720 -400 1160 -400 {}
+N 1160 -400 1440 -400 {}
+N 1440 -400 1700 -400 {}
+N 1700 -400 1800 -400 {}
+N -40 240 220 240 {}
+N 220 240 480 240 {}
+N 480 240 720 240 {}
+N 720 240 880 240 {}
+N 880 240 1160 240 {}
+N 1160 240 1440 240 {}
+N 1440 240 1700 240 {}
+N 1700 240 1800 240 {}
+N 350 -400 350 -310 {}
+N 350 -310 350 -280 {}
+N 720 -400 720 -350 {}
+N 720 -350 720 -320 {}
+N 480 140 480 240 {}
+N 480 110 480 140 {}
+N 220 140 220 240 {}
+N 220 110 220 140 {}
+N 720 140 720 240 {}
+N 720 110 720 140 {}
+N 1160 140 1160 240 {}
+N 1160 110 1160 140 {}
+N 220 -190 350 -190 {}
+N 350 -190 480 -190 {}
+N 350 -250 350 -190 {}
 N 220 -190 220 -160 {}
-N 380 -190 380 -160 {}
-N 40 -160 180 -160 {lab=y}
-N 220 -130 220 -100 {}
-N 220 -100 220 -70 {}
-N 220 -100 540 -100 {}
-N 540 -100 540 80 {}
-N 540 80 580 80 {}
-N 540 80 540 150 {}
-N 540 150 740 150 {}
-N 740 150 740 80 {}
-N 740 80 780 80 {}
-N 380 -130 380 -80 {}
-N 380 -80 380 -70 {}
-N 300 -80 380 -80 {}
-N 300 -80 300 80 {}
-N 260 80 300 80 {}
-N 300 80 340 80 {}
-N 380 -10 380 50 {}
-N 220 -10 220 20 {}
-N 220 20 220 50 {}
-N 120 20 220 20 {}
-N 120 -70 120 -40 {}
-N 220 110 220 200 {lab=vss}
-N 220 80 220 110 {lab=vss}
-N 380 110 380 200 {lab=vss}
-N 380 80 380 110 {lab=vss}
-N 160 200 220 200 {lab=vss}
-N 220 200 380 200 {lab=vss}
-N 380 200 620 200 {lab=vss}
-N 620 200 820 200 {lab=vss}
-N 820 200 1020 200 {lab=vss}
-N 1020 200 1220 200 {lab=vss}
-N 620 110 620 200 {lab=vss}
-N 620 80 620 110 {lab=vss}
-N 620 -10 620 50 {}
-N 620 -190 620 -160 {lab=x}
-N 620 -160 620 -130 {lab=x}
-N 620 -130 620 -70 {lab=x}
-N 420 -160 620 -160 {lab=x}
-N 620 -160 700 -160 {lab=x}
-N 620 -130 700 -130 {lab=x}
-N 620 -360 620 -330 {lab=vdda}
-N 620 -330 620 -300 {lab=vdda}
-N 620 -270 620 -250 {}
-N 820 -360 820 -330 {lab=vdda}
-N 820 -330 820 -300 {lab=vdda}
-N 820 -270 820 -250 {}
-N 820 -190 820 -130 {}
-N 820 -130 820 -70 {}
-N 820 -130 900 -130 {}
-N 900 -300 900 -130 {}
-N 860 -300 900 -300 {}
-N 900 -300 980 -300 {}
-N 820 -10 820 20 {}
-N 820 20 820 50 {}
-N 820 20 900 20 {}
-N 820 110 820 200 {lab=vss}
-N 820 80 820 110 {lab=vss}
-N 1020 -360 1020 -330 {lab=vdda}
-N 1020 -330 1020 -300 {lab=vdda}
-N 1020 -270 1020 -250 {}
-N 1020 -190 1020 -130 {lab=z}
-N 1020 -130 1020 -70 {lab=z}
-N 1020 -130 1100 -130 {lab=z}
-N 1020 -10 1020 50 {}
-N 1020 110 1020 200 {lab=vss}
-N 1020 80 1020 110 {lab=vss}
-N 1220 -360 1220 -330 {lab=vdda}
-N 1220 -330 1220 -300 {lab=vdda}
-N 1300 -360 1300 -330 {lab=vdda}
-N 1180 -300 1180 -270 {lab=vcpl}
-N 1180 -270 1220 -270 {lab=vcpl}
-N 1220 -270 1300 -270 {lab=vcpl}
-N 1220 -270 1220 -70 {lab=vcpl}
-N 1220 -10 1220 50 {}
-N 1220 110 1220 200 {lab=vss}
-N 1220 80 1220 110 {lab=vss}
-C {ipin.sym} 40 -160 0 0 {name=p1 lab=y}
-C {iopin.sym} 700 -160 0 0 {name=p2 lab=x}
-C {iopin.sym} 1100 -130 0 0 {name=p3 lab=z}
-C {iopin.sym} 240 -360 0 1 {name=p4 lab=vdda}
-C {iopin.sym} 160 200 0 1 {name=p5 lab=vss}
-C {iopin.sym} -120 -300 0 1 {name=p6 lab=vbp}
-C {iopin.sym} -120 -260 0 1 {name=p7 lab=vcp}
-C {iopin.sym} -120 -220 0 1 {name=p8 lab=vbn}
-C {iopin.sym} -120 -180 0 1 {name=p9 lab=vcn}
-C {sg13g2_pr/sg13_hv_pmos.sym} 280 -260 0 0 {name=MT l=2u w=276u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 260 -260 0 0 {name=l1 sig_type=std_logic lab=vbp}
+N 480 -190 480 -160 {}
+N 0 -160 180 -160 {}
+N 220 -130 220 -70 {}
+N 220 -70 220 -50 {}
+N 480 -130 480 -90 {}
+N 480 -90 480 -50 {}
+N 220 10 220 45 {}
+N 220 45 220 80 {}
+N 480 10 480 80 {}
+N 260 110 350 110 {}
+N 350 110 440 110 {}
+N 350 -90 480 -90 {}
+N 350 -90 350 110 {}
+N 60 110 60 140 {}
+N 60 200 60 220 {}
+N 60 220 100 220 {}
+N 100 45 100 220 {}
+N 100 45 220 45 {}
+N 220 -70 660 -70 {}
+N 660 -70 660 110 {}
+N 660 110 680 110 {}
+N 660 110 660 180 {}
+N 660 180 1100 180 {}
+N 1100 110 1100 180 {}
+N 1100 110 1120 110 {}
+N 720 -290 720 -270 {}
+N 720 -210 720 -160 {}
+N 720 -160 720 -100 {}
+N 720 -100 720 -50 {}
+N 720 10 720 80 {}
+N 520 -160 720 -160 {}
+N 720 -160 860 -160 {}
+N 880 -100 880 -70 {}
+N 720 -100 880 -100 {}
+N 880 -10 880 240 {}
+N 1160 10 1160 45 {}
+N 1160 45 1160 80 {}
+N 1160 45 1300 45 {}
+N 1160 -400 1160 -350 {}
+N 1160 -350 1160 -320 {}
+N 1440 -400 1440 -350 {}
+N 1440 -350 1440 -320 {}
+N 1700 -400 1700 -350 {}
+N 1700 -350 1700 -320 {}
+N 1440 140 1440 240 {}
+N 1440 110 1440 140 {}
+N 1700 140 1700 240 {}
+N 1700 110 1700 140 {}
+N 1160 -290 1160 -270 {}
+N 1160 -210 1160 -160 {}
+N 1160 -160 1160 -50 {}
+N 1200 -320 1300 -320 {}
+N 1300 -320 1400 -320 {}
+N 1160 -160 1300 -160 {}
+N 1300 -320 1300 -160 {}
+N 1440 -290 1440 -270 {}
+N 1440 -210 1440 -130 {}
+N 1440 -130 1440 -50 {}
+N 1440 10 1440 80 {}
+N 1440 -130 1580 -130 {}
+N 1700 -290 1700 -270 {}
+N 1700 -270 1700 -240 {}
+N 1700 -240 1700 -50 {}
+N 1700 10 1700 80 {}
+N 1640 -320 1660 -320 {}
+N 1640 -320 1640 -270 {}
+N 1640 -270 1700 -270 {}
+N 1800 -400 1800 -330 {}
+N 1800 -270 1800 -240 {}
+N 1700 -240 1800 -240 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 330 -280 0 0 {name=MT l=2u w=276u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -160 0 0 {name=M2 l=0.45u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -160 0 1 {name=M1 l=0.45u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 -40 0 0 {name=MLC2 l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 -40 0 0 {name=l2 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 220 -40 0 1 {name=l3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -40 0 1 {name=MLC1 l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -40 0 1 {name=l4 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 380 -40 0 0 {name=l5 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 240 80 0 1 {name=ML2 l=0.7u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 80 0 0 {name=ML1 l=0.7u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 120 -100 0 0 {name=CC model=cap_cmim w=17.5u l=17.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 120 -130 0 0 {name=l6 sig_type=std_logic lab=x}
-C {sg13g2_pr/rppd.sym} 120 -10 0 0 {name=RC w=2u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -300 0 0 {name=MPX l=2u w=299u ng=26 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 -300 0 0 {name=l7 sig_type=std_logic lab=vbp}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -220 0 0 {name=MPXC l=0.5u w=48u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 -220 0 0 {name=l8 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 620 -220 0 1 {name=l9 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 -40 0 0 {name=MOC l=0.45u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 -40 0 0 {name=l10 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 620 -40 0 1 {name=l11 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 80 0 0 {name=MO l=0.45u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 700 -100 0 0 {name=CX model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
-C {lab_pin.sym} 700 -70 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 -300 0 1 {name=MPD l=0.45u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 -220 0 1 {name=MPDC l=0.45u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 -220 0 1 {name=l13 sig_type=std_logic lab=vcpl}
-C {lab_pin.sym} 820 -220 0 0 {name=l14 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -40 0 0 {name=MZC l=0.45u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 -40 0 0 {name=l15 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 820 -40 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 80 0 0 {name=MZ l=0.45u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 900 -10 0 0 {name=CF model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-C {lab_pin.sym} 900 -40 0 0 {name=l17 sig_type=std_logic lab=y}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -300 0 0 {name=MPO l=0.45u w=11.88u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -220 0 0 {name=MPOC l=0.45u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 -220 0 0 {name=l18 sig_type=std_logic lab=vcpl}
-C {lab_pin.sym} 1020 -220 0 1 {name=l19 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -40 0 0 {name=MSC l=0.45u w=108u ng=18 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 -40 0 0 {name=l20 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 1020 -40 0 1 {name=l21 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 80 0 0 {name=MS l=2u w=117u ng=13 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 80 0 0 {name=l22 sig_type=std_logic lab=vbn}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -300 0 0 {name=MPB l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1300 -300 0 0 {name=CP model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -40 0 0 {name=MSBC l=0.45u w=4.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 -40 0 0 {name=l23 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 1220 -40 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 80 0 0 {name=MSB l=2u w=4.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 80 0 0 {name=l25 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1300 -270 0 1 {name=l26 sig_type=std_logic lab=vcpl}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -160 0 1 {name=M1 l=0.45u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -20 0 0 {name=MLC2 l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -20 0 1 {name=MLC1 l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 110 0 1 {name=ML2 l=0.7u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 110 0 0 {name=ML1 l=0.7u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 60 80 0 0 {name=CC model=cap_cmim w=17.5e-6 l=17.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 60 170 0 0 {name=RC w=2e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -320 0 0 {name=MPX l=2u w=299u ng=26 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -240 0 0 {name=MPXC l=0.5u w=48u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -20 0 0 {name=MOC l=0.45u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 110 0 0 {name=MO l=0.45u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 880 -40 0 0 {name=CX model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1140 -20 0 0 {name=MZC l=0.45u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1140 110 0 0 {name=MZ l=0.45u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1180 -320 0 1 {name=MPD l=0.45u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1180 -240 0 1 {name=MPDC l=0.45u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 75 2 0 {name=CF model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1420 -320 0 0 {name=MPO l=0.45u w=11.88u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1420 -240 0 0 {name=MPOC l=0.45u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1420 -20 0 0 {name=MSC l=0.45u w=108u ng=18 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1420 110 0 0 {name=MS l=2u w=117u ng=13 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 -320 0 0 {name=MPB l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 -300 0 0 {name=CP model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 -20 0 0 {name=MSBC l=0.45u w=4.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 110 0 0 {name=MSB l=2u w=4.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {ipin.sym} 0 -160 0 0 {name=p1 lab=y}
+C {iopin.sym} 860 -160 0 0 {name=p2 lab=x}
+C {iopin.sym} 1580 -130 0 0 {name=p3 lab=z}
+C {iopin.sym} -40 -400 0 1 {name=p4 lab=vdda}
+C {iopin.sym} -40 240 0 1 {name=p5 lab=vss}
+C {iopin.sym} -400 -300 0 1 {name=p6 lab=vbp}
+C {iopin.sym} -400 -260 0 1 {name=p7 lab=vcp}
+C {iopin.sym} -400 -220 0 1 {name=p8 lab=vbn}
+C {iopin.sym} -400 -180 0 1 {name=p9 lab=vcn}
+C {lab_pin.sym} 720 -240 0 1 {name=l1 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 480 -20 0 0 {name=l2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 -20 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 720 -20 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1160 -20 0 1 {name=l5 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 310 -280 0 0 {name=l6 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 680 -320 0 0 {name=l7 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 680 -240 0 0 {name=l8 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 520 -20 0 1 {name=l9 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 180 -20 0 0 {name=l10 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 680 -20 0 0 {name=l11 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1120 -20 0 0 {name=l12 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 60 50 0 1 {name=l13 sig_type=std_logic lab=x}
+C {lab_pin.sym} 1300 105 0 1 {name=l14 sig_type=std_logic lab=y}
+C {lab_pin.sym} 1160 -240 0 0 {name=l15 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1440 -240 0 1 {name=l16 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1440 -20 0 1 {name=l17 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1700 -20 0 1 {name=l18 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1200 -240 0 1 {name=l19 sig_type=std_logic lab=vcpl}
+C {lab_pin.sym} 1400 -240 0 0 {name=l20 sig_type=std_logic lab=vcpl}
+C {lab_pin.sym} 1400 -20 0 0 {name=l21 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1400 110 0 0 {name=l22 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1660 -20 0 0 {name=l23 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1660 110 0 0 {name=l24 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1700 -160 0 1 {name=l25 sig_type=std_logic lab=vcpl}
