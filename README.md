@@ -49,12 +49,11 @@ out is (V1 - V3)/(s C2 Ra Rb), which is the inductor L2 = C2 Ra Rb.
 | ccl3_core, test_mux, ccl_lpf3 | SPICE | spice/ |
 | tm_seq | SystemVerilog, synthesised to sg13g2_stdcell | rtl/tm_seq.sv, flow/synth.tcl |
 
-The ladder capacitors are 1.153 times the lossless values, so Cn is 3.06, 6.12 and 3.06 pF in place of
-2.65, 5.3 and 2.65 pF, because the conveyors' excess phase raises the corner by about 15 % at typical
-(doc/failures/ladder-excess-phase.md). Code k gives (0.700 + 0.0857 k) Cn at each node, node parasitics
-and the 1 pF next stage included. The trim search runs at 27 C and 3.3 V for the run's process corner and
-takes the code nearest 59.56 MHz, which puts the 0 C and 105 C ends of the typical corner symmetrically
-about 60 MHz.
+The ladder capacitors have the lossless values, Cn = 2.65, 5.3 and 2.65 pF. Code k gives
+(0.700 + 0.0857 k) Cn at each node, node parasitics and the 1 pF next stage included. The trim search runs
+at 27 C and 3.3 V for the run's process corner and takes the code nearest 59.19 MHz, which puts the 0 C and
+105 C ends of the typical corner symmetrically about 60 MHz. The conveyors' lag still drifts with
+temperature, so those ends are -1.3 % and +4.0 % from 27 C (doc/failures/ccii-follower-speed.md).
 
 ## Results
 

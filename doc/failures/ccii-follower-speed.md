@@ -18,7 +18,7 @@ The follower lag is 8.4 to 13.1 deg over all points and the net Z lag spans 4.6 
 
 We ran scratch decks with the ccii bench's loads and measurements for one conveyor at tt 27 C, ss 0 and 105 C, and ff 0 and 105 C. Moving the lead from CX (on X) to CF (on Y), MO and MZ down to 60/0.45 um, the pair to 45/0.45 um, the mirror load to L = 0.45 um and CC down to the 60 deg line gave ccii_pos a lag of 7.7 deg at typical and 9.7 deg at ss, 105 C, with 60.2 deg of margin at ff, 0 C. The net Z lag still spanned -3.1 to +1.0 deg. The lead that ccii_pos needs from CF alone puts about 185 fF on Y (target 100 fF), and ccii_neg needs about 4 deg more lead for its inverting mirror, which would take either 430 fF on Y or a CX that costs the margin back. A random search of 60 sizings of the same circuit (pair, load, cascodes, MO, CC, CX, bias units within 1.05 mA) found no lag below 9.3 deg at 60 deg of margin, and 8 % more current in the tail and output bought 0.4 deg.
 
-The trade is the same for every knob: at 60 deg of margin the lag at 60 MHz is 7.5 to 9.5 deg. The margin is set by the X pole and the local loop that CC closes through MLC2 and MO. With gm of about 3.5 mS in MO at 336 uA, about 200 fF on its gate node (MO and MZ) and 300 to 450 fF on X, a two-stage loop with 60 deg of margin crosses over at about 750 MHz at best, which is a lag of about 4.6 deg before the extra poles at the cascode sources. Reaching 1 GHz needs about three times the gm of MO at the same gate area, which is about 1 mA in MO and as much in its Z copy.
+The trade is the same for every knob: at 60 deg of margin the lag at 60 MHz is 7.5 to 9.5 deg. With 20 fF added at one node at a time (a scratch variant with CC of 12 um, no CX and MO and MZ at 40 um), the margin at typical fell most at the CC-RC node (3.6 deg) and the load cascode source n2 (3.0 deg), then at the source of MO (2.5 deg), at X (2.0 deg) and at the pair's common source (1.2 deg), and not at all at the gate node of MO. The non-dominant poles therefore sit at the cascode sources and at X, near 1 GHz, and the crossover with 60 deg of margin stays near 0.5 GHz.
 
 ## Attempt 3: folded cascode with a source-follower output
 
@@ -28,7 +28,7 @@ We tried a PMOS pair into a folded cascode with a wide-swing PMOS load, driving 
 
 ccii_neg's CC went from 17 to 17.5 um, which gives at least 62.4 deg of margin at every end of the fast corner. The figures of ccii_pos are those of attempt 1, and ccii_neg gives a follower lag of 10.9 deg at typical, 11.4 deg at slow and 11.9 deg at fast, with a net Z lag of -3.73 to +2.60 deg over the twelve points.
 
-With the capacitors at their nominal values, the trim bench (`signoff sim signoff/lpf3.toml trim`) picks code 3 at typical (59.25 MHz at 27 C), code 1 at slow (58.04 MHz) and code 6 at fast (59.09 MHz). The corner then moves by down to -1.4 % at 0 C and up to +4.8 % at 105 C against the +/-0.5 % row, and there is no peaking. The search target is now 59.19 MHz, so that the typical corner's 0 C and 105 C ends (-1.28 % and +4.00 % from 27 C) sit symmetrically about 60 MHz. The droop at 30 MHz reaches -0.84 dB (slow, 0 C) against -0.5 dB, and at slow, 0 C the 240 MHz attenuation is 29.2 dB against 30 dB.
+With the capacitors at their nominal values, the trim bench (`signoff sim signoff/lpf3.toml trim`) picks code 3 at typical (59.25 MHz at 27 C), code 1 at slow (58.04 MHz) and code 6 at fast (59.09 MHz). The corner then moves by as much as -1.4 % at 0 C and +4.8 % at 105 C against the +/-0.5 % row, and there is no peaking. The search target is now 59.19 MHz, so that the typical corner's 0 C and 105 C ends (-1.28 % and +4.00 % from 27 C) sit symmetrically about 60 MHz. The droop at 30 MHz reaches -0.84 dB (slow, 0 C) against -0.5 dB, and at slow, 0 C the 240 MHz attenuation is 29.2 dB against 30 dB.
 
 Still open, with the best figures:
 
@@ -37,4 +37,4 @@ Still open, with the best figures:
 - R_X: 22 to 43 Ohm in magnitude against 20 Ohm (its real part is 3.6 to 5 Ohm)
 - follower error at fast: 0.40 % and 0.52 % against 0.3 % (see ccii-follower-low-current.md)
 
-Ways out that stay inside the specification are more current in the output device and its Z copy (outside the 1.05 and 1.35 mA budgets) or thin-oxide output devices behind the hv cascodes. We have not tried the second, because the gate node of MO has no clamp and its highest level during power-up has not been simulated.
+More current in the output device and its Z copy would help but does not fit the 1.05 and 1.35 mA budgets. A quick scratch run with thin-oxide MO and MZ (sg13_lv_nmos, 20/0.13 um) behind the hv cascodes gave about 6.5 deg of lag at 60 deg of margin in ccii_pos, with R_Z down to 105 to 170 kOhm, so the output device alone is not the limit. That variant also leaves the gate node of MO without a clamp during power-up, so it was not pursued.
