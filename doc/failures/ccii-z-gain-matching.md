@@ -8,4 +8,8 @@ The Z current of each conveyor is a copy of the X current taken by MZ from the g
 
 **Tried**: an rppd of 4 x 3 um (about 210 Ohm) under MO and under MZ brings the sigma to 0.90 % (ccii_pos) and 1.03 % (ccii_neg). It costs 1 deg of follower lag and 6 deg of margin, and the follower error rises from 0.18 % to 0.47 % at typical against 0.3 %. With 4 x 2 um (about 150 Ohm) the sigma is 1.12 % and the follower error 0.37 %. We left the degeneration out, since it trades a met row for an unmet target and the margin and lag are short already (ccii-follower-speed.md).
 
-**Still open**: degeneration needs more first-stage gain to keep the follower error, for example a longer or cascoded load on node a. Longer MO and MZ match better but load the follower's second-pole node.
+With the 4 x 3 um degeneration and the input pair at 60/0.7 um, the follower error is back at 0.26 %, but the lag at typical is 13.0 deg with 62.6 deg of margin at ff, 0 C, against 9.6 deg now. A wider pair (90/0.7 um) with less CC lands on the same lag-margin line, and wider MO and MZ (120/0.45 um) lose margin.
+
+At the corner level the spread is sigma/mean 1.20 % against 0.8 % (`signoff sim signoff/lpf3.toml trim_mismatch --corner typical`, 10 samples, 58.28 to 60.61 MHz). With about 0.9 % per conveyor the Z gains would add about 0.6 %.
+
+**Still open**: matching the Z copy costs follower speed in this topology, so it waits for the follower speed decision (ccii-follower-speed.md).
