@@ -3,7 +3,7 @@ ccl_lpf3 conveyor loop gain, normal mode and each conveyor on the loaded test pi
 .include ../spice/test_mux.spice
 .include fixture.spice
 
-.param code=3
+.param code=4
 .param mode=0
 
 * Built from the blocks, because the selection is held static here: an AC run has no step edge

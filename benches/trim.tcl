@@ -6,11 +6,11 @@ source [file join $root benches trimlib.tcl]
 
 # SEARCH SETTINGS
 # The target sits below 60 MHz by the mean of the typical corner's drift to its 0 C and 105 C ends
-# (-1.28 % and +4.00 %), so that the two ends land symmetrically about 60 MHz
+# (-1.00 % and +2.60 %), so that the two ends land symmetrically about 60 MHz
 set search_temp 27
 set search_vdd 3.3
 set search_vdd_lo 1.2
-set target_mhz 59.19
+set target_mhz 59.52
 
 # TYPED CODE
 # A mismatch sample keeps its draw through alterparam and reset, so it cannot search. It takes the

@@ -6,9 +6,9 @@ S {}
 E {}
 T {ibias diode, L = 2 um} -60 230 0 0 0.2 0.2 {}
 T {like the conveyor sinks} -60 250 0 0 0.2 0.2 {}
-T {50 uA at the density} 240 230 0 0 0.2 0.2 {}
-T {of MT, MPX and MPZ} 240 250 0 0 0.2 0.2 {}
-T {25 uA, vcn diode at} 540 230 0 0 0.2 0.2 {}
+T {200 uA, four times the} 240 230 0 0 0.2 0.2 {}
+T {unit: quiet vbp and vcp} 240 250 0 0 0.2 0.2 {}
+T {100 uA, vcn diode at} 540 230 0 0 0.2 0.2 {}
 T {Vth + 2 Vov + 0.1 V} 540 250 0 0 0.2 0.2 {}
 T {20 um squares,} 740 230 0 0 0.2 0.2 {}
 T {0.6 pF on each line} 740 250 0 0 0.2 0.2 {}
@@ -88,13 +88,13 @@ N 760 -60 1400 -60 {}
 N 760 0 760 200 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -60 0 0 {name=MN0C l=1u w=18u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 60 0 0 {name=MN0 l=2u w=18u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -300 0 0 {name=MP1 l=2u w=46u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -200 0 0 {name=MP1C l=0.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 -60 0 0 {name=MN1C l=1u w=18u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 60 0 0 {name=MN1 l=2u w=18u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -300 0 0 {name=MP2 l=2u w=23u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -200 0 0 {name=MP2C l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 60 0 0 {name=MN2 l=2u w=2.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -300 0 0 {name=MP1 l=2u w=184u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -200 0 0 {name=MP1C l=0.5u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -60 0 0 {name=MN1C l=1u w=72u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 60 0 0 {name=MN1 l=2u w=72u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -300 0 0 {name=MP2 l=2u w=92u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -200 0 0 {name=MP2C l=0.5u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 60 0 0 {name=MN2 l=2u w=8.8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 760 -300 2 0 {name=C1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1060 -190 2 0 {name=C2 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 760 -30 0 0 {name=C4 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}

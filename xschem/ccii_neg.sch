@@ -17,10 +17,10 @@ T {325 uA (6.5 units):} 760 -380 0 0 0.2 0.2 {}
 T {linear to +/-275 uA at X} 760 -362 0 0 0.2 0.2 {}
 T {80/0.45: gate area} 740 150 0 0 0.2 0.2 {}
 T {at a set by speed} 740 168 0 0 0.2 0.2 {}
-T {CX 12 um: more lead, to} 900 20 0 0 0.2 0.2 {}
-T {offset the mirror's lag} 900 38 0 0 0.2 0.2 {}
-T {CF adds lead from Y} 1240 130 0 0 0.2 0.2 {}
-T {without loading X} 1240 148 0 0 0.2 0.2 {}
+T {CX 6 um: a little lead} 900 20 0 0 0.2 0.2 {}
+T {for the mirror's lag} 900 38 0 0 0.2 0.2 {}
+T {CF 3 um: more lead} 1240 130 0 0 0.2 0.2 {}
+T {droops the passband} 1240 148 0 0 0.2 0.2 {}
 T {wide-swing mirror,} 1240 -440 0 0 0.2 0.2 {}
 T {12/0.45 for speed} 1240 -422 0 0 0.2 0.2 {}
 T {MPO at 0.99 of MPD centres} 1470 -200 0 0 0.2 0.2 {}
@@ -30,6 +30,8 @@ T {standing current out of Z} 1470 168 0 0 0.2 0.2 {}
 T {12.5 uA local cascode line,} 1720 -440 0 0 0.2 0.2 {}
 T {CP holds it still} 1720 -422 0 0 0.2 0.2 {}
 T {vbp, vcp, vbn and vcn as in ccii_pos} -400 -140 0 0 0.2 0.2 {}
+T {RDO, RDZ 4/3 um (210 Ohm):} 740 200 0 0 0.2 0.2 {}
+T {degeneration for Z gain match} 740 218 0 0 0.2 0.2 {}
 N -40 -400 350 -400 {}
 N 350 -400 720 -400 {}
 N 720 -400 1160 -400 {}
@@ -52,10 +54,6 @@ N 480 140 480 240 {}
 N 480 110 480 140 {}
 N 220 140 220 240 {}
 N 220 110 220 140 {}
-N 720 140 720 240 {}
-N 720 110 720 140 {}
-N 1160 140 1160 240 {}
-N 1160 110 1160 140 {}
 N 220 -190 350 -190 {}
 N 350 -190 480 -190 {}
 N 350 -250 350 -190 {}
@@ -143,12 +141,12 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 700 -320 0 0 {name=MPX l=2u w=299u ng=26 m=1 mode
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -240 0 0 {name=MPXC l=0.5u w=48u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 -20 0 0 {name=MOC l=0.45u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 110 0 0 {name=MO l=0.45u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 880 -40 0 0 {name=CX model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 880 -40 0 0 {name=CX model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1140 -20 0 0 {name=MZC l=0.45u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1140 110 0 0 {name=MZ l=0.45u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1180 -320 0 1 {name=MPD l=0.45u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1180 -240 0 1 {name=MPDC l=0.45u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1300 75 2 0 {name=CF model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 75 2 0 {name=CF model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1420 -320 0 0 {name=MPO l=0.45u w=11.88u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1420 -240 0 0 {name=MPOC l=0.45u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1420 -20 0 0 {name=MSC l=0.45u w=108u ng=18 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -191,3 +189,11 @@ C {lab_pin.sym} 1400 110 0 0 {name=l22 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1660 -20 0 0 {name=l23 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1660 110 0 0 {name=l24 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1700 -160 0 1 {name=l25 sig_type=std_logic lab=vcpl}
+N 720 140 720 160 {}
+N 720 220 720 240 {}
+C {sg13g2_pr/rppd.sym} 720 190 0 0 {name=RDO w=4e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 110 0 1 {name=lbRDO sig_type=std_logic lab=vss}
+N 1160 140 1160 160 {}
+N 1160 220 1160 240 {}
+C {sg13g2_pr/rppd.sym} 1160 190 0 0 {name=RDZ w=4e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1160 110 0 1 {name=lbRDZ sig_type=std_logic lab=vss}

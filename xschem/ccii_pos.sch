@@ -19,9 +19,11 @@ T {80/0.45: gate area} 740 150 0 0 0.2 0.2 {}
 T {at a set by speed} 740 168 0 0 0.2 0.2 {}
 T {CX sets the lead of the} 900 20 0 0 0.2 0.2 {}
 T {Z current (RC only)} 900 38 0 0 0.2 0.2 {}
-T {CF adds lead from Y} 1240 130 0 0 0.2 0.2 {}
-T {without loading X} 1240 148 0 0 0.2 0.2 {}
+T {CF 3 um: more lead} 1240 130 0 0 0.2 0.2 {}
+T {droops the passband} 1240 148 0 0 0.2 0.2 {}
 T {vbn is not used} -400 -140 0 0 0.2 0.2 {}
+T {RDO, RDZ 4/3 um (210 Ohm):} 740 200 0 0 0.2 0.2 {}
+T {degeneration for Z gain match} 740 218 0 0 0.2 0.2 {}
 N -40 -400 350 -400 {}
 N 350 -400 720 -400 {}
 N 720 -400 1160 -400 {}
@@ -38,10 +40,6 @@ N 480 140 480 240 {}
 N 480 110 480 140 {}
 N 220 140 220 240 {}
 N 220 110 220 140 {}
-N 720 140 720 240 {}
-N 720 110 720 140 {}
-N 1160 140 1160 240 {}
-N 1160 110 1160 140 {}
 N 220 -190 350 -190 {}
 N 350 -190 480 -190 {}
 N 350 -250 350 -190 {}
@@ -103,12 +101,12 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 700 -320 0 0 {name=MPX l=2u w=322u ng=28 m=1 mode
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -240 0 0 {name=MPXC l=0.5u w=48u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 -20 0 0 {name=MOC l=0.45u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 110 0 0 {name=MO l=0.45u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 880 -40 0 0 {name=CX model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 880 -40 0 0 {name=CX model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1140 -20 0 0 {name=MZC l=0.45u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1140 110 0 0 {name=MZ l=0.45u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1140 -320 0 0 {name=MPZ l=2u w=322u ng=28 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1140 -240 0 0 {name=MPZC l=0.5u w=48u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1300 75 2 0 {name=CF model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 75 2 0 {name=CF model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
 C {ipin.sym} 0 -160 0 0 {name=p1 lab=y}
 C {iopin.sym} 860 -160 0 0 {name=p2 lab=x}
 C {iopin.sym} 1320 -130 0 0 {name=p3 lab=z}
@@ -135,3 +133,11 @@ C {lab_pin.sym} 1300 105 0 1 {name=l14 sig_type=std_logic lab=y}
 C {lab_pin.sym} 1160 -240 0 1 {name=l15 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1120 -320 0 0 {name=l16 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1120 -240 0 0 {name=l17 sig_type=std_logic lab=vcp}
+N 720 140 720 160 {}
+N 720 220 720 240 {}
+C {sg13g2_pr/rppd.sym} 720 190 0 0 {name=RDO w=4e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 110 0 1 {name=lbRDO sig_type=std_logic lab=vss}
+N 1160 140 1160 160 {}
+N 1160 220 1160 240 {}
+C {sg13g2_pr/rppd.sym} 1160 190 0 0 {name=RDZ w=4e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1160 110 0 1 {name=lbRDZ sig_type=std_logic lab=vss}

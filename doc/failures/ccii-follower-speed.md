@@ -38,3 +38,7 @@ Still open, with the best figures:
 - follower error at fast: 0.40 % and 0.52 % against 0.3 % (see ccii-follower-low-current.md)
 
 More current in the output device and its Z copy would help but does not fit the 1.05 and 1.35 mA budgets. A quick scratch run with thin-oxide MO and MZ (sg13_lv_nmos, 20/0.13 um) behind the hv cascodes gave about 6.5 deg of lag at 60 deg of margin in ccii_pos, with R_Z down to 105 to 170 kOhm, so the output device alone is not the limit. That variant also leaves the gate node of MO without a clamp during power-up, so it was not pursued.
+
+## Since then
+
+The lead capacitors were made smaller and the bias lines quieter to remove a passband droop (ladder-passband-droop.md), and RDO and RDZ were added for the Z gain match (ccii-z-gain-matching.md). With both, the follower lag at typical is 10.8 deg (pos) and 12.2 deg (neg), and the net Z lag at 60 MHz is 0.9 and 3.0 deg at typical, 27 C and 3.3 V (`signoff sim signoff/lpf3.toml ccii --corner typical`). The project rows ccii_z_lag_pos and ccii_z_lag_neg are set to these values within 1 deg and are missed at the corner ends.

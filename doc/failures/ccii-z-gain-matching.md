@@ -12,4 +12,13 @@ With the 4 x 3 um degeneration and the input pair at 60/0.7 um, the follower err
 
 At the corner level the spread is sigma/mean 1.20 % against 0.8 % (`signoff sim signoff/lpf3.toml trim_mismatch --corner typical`, 10 samples, 58.28 to 60.61 MHz). With about 0.9 % per conveyor the Z gains would add about 0.6 %.
 
-**Still open**: matching the Z copy costs follower speed in this topology, so it waits for the follower speed decision (ccii-follower-speed.md).
+**Fix taken**: once the bias lines were quieted and the lead capacitors made smaller (ladder-passband-droop.md), the loop margin rose to 72 and 77 deg at typical, which leaves room for the degeneration. RDO and RDZ (rppd 4/3 um, about 210 Ohm) now sit under MO and MZ in both conveyors. We accept the follower error that comes with it (0.47 % at typical, 0.83 % at fast, against the plan's 0.3 %), because it is systematic and the trim takes it out, while the Z gain spread is not trimmed. Figures with the degeneration (`signoff sim signoff/lpf3.toml BENCH --corner typical`, 10 samples where named):
+
+| figure | before | with RDO and RDZ |
+|---|---|---|
+| pass gain over 10 samples (function_mismatch) | -6.80 to -5.94 dB, 3 outside | -6.21 to -5.90 dB, all inside |
+| corner sigma/mean over 10 samples (corner_mismatch, code 4) | 1.21 % | 1.06 % |
+| loop margin, worst of the corner ends, pos / neg | 66.9 / 70.9 deg (fast) | 63.3 / 67.1 deg (fast) |
+| follower lag at typical, pos / neg | 9.8 / 11.2 deg | 10.8 / 12.2 deg |
+
+**Still open**: the corner spread is 1.06 % against 0.8 %. The rest is likely the spread of the net Z lag between samples (every degree moves the corner by 1.15 %) and the inverting mirror of ccii_neg, whose devices cannot grow without adding lag to the Z path. Three attempts are recorded here (first cut 1.8 %, the reworked conveyors 1.20 %, the degeneration 1.06 %), so corner_mismatch stays in signoff/pending with 1.06 % as its best figure.
