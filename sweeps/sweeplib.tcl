@@ -3,6 +3,15 @@ namespace eval sweep {
     variable lanes 2
 }
 
+# SWEEP_LANES sets how many runs go at once, one ngspice thread each
+if {[info exists ::env(SWEEP_LANES)] && $::env(SWEEP_LANES) ne {}} {
+    if {![string is integer -strict $::env(SWEEP_LANES)] || $::env(SWEEP_LANES) < 1} {
+        puts stderr "sweep: SWEEP_LANES must be a positive count"
+        exit 2
+    }
+    set sweep::lanes $::env(SWEEP_LANES)
+}
+
 # signoff reads every path of a configuration from the project's root
 cd $sweep::root
 
