@@ -181,9 +181,14 @@ alter vys acmag=0
 alter ixp acmag=1
 alter ixn acmag=1
 ac lin 1 60meg 60meg
-let rx_ohm_pos = mag(v(xp)/(1-i(vxmp)))
-let rx_ohm_neg = mag(v(xn)/(1-i(vxmn)))
-print rx_ohm_pos rx_ohm_neg
+* rx is the real part; the magnitude zx is mostly the inductive part that the follower's lag makes
+let zx_pos = v(xp)/(1-i(vxmp))
+let zx_neg = v(xn)/(1-i(vxmn))
+let rx_ohm_pos = real(zx_pos)
+let rx_ohm_neg = real(zx_neg)
+let zx_ohm_pos = mag(zx_pos)
+let zx_ohm_neg = mag(zx_neg)
+print rx_ohm_pos rx_ohm_neg zx_ohm_pos zx_ohm_neg
 alter ixp acmag=0
 alter ixn acmag=0
 alter vzp acmag=1

@@ -27,6 +27,7 @@ set targets {
         pm_deg_*            60    {}
         pm_tm_deg_*         60    {}
         eps_i_pct_*         -1    1
+        rx_ohm_*            {}    20
         rz_lo_kohm_*        200   {}
         rz_hi_kohm_*        200   {}
         cy_ff_*             {}    100
@@ -171,7 +172,7 @@ if {![llength $misses] && ![llength $failures]} {
 foreach line [concat $failures $misses] {
     lappend lines "- $line"
 }
-lappend lines {} "The targets are the conveyor targets of the plan (follower error, follower lag, loop phase margin, Z current error, Z resistance, C_Y, C_Z, input noise and the net Z lag), a clean sequence for seq, and for powerup a gate current of at most 1 uA and pass_db within the function row's -6.52 to -5.52 dB. The ccii rows also bound the supply current of each conveyor type, and switches holds the test-gate current at wake-up to 1 uA. The ccii bench prints the magnitude of the X impedance, not its real part, so that target is not judged here. banks has no target of its own and is listed for its figures."
+lappend lines {} "The targets are the conveyor targets of the plan (follower error, follower lag, loop phase margin, Z current error, real part of the X impedance, Z resistance, C_Y, C_Z, input noise and the net Z lag), a clean sequence for seq, and for powerup a gate current of at most 1 uA and pass_db within the function row's -6.52 to -5.52 dB. The ccii rows also bound the supply current of each conveyor type, and switches holds the test-gate current at wake-up to 1 uA. banks has no target of its own and is listed for its figures."
 set order [lmap {crossing corner} $crossings {set crossing}]
 foreach bench $benches {
     if {![dict exists $figures $bench]} {
