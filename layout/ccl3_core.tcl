@@ -1,0 +1,547 @@
+# Magic batch script: draws ccl3_core and writes build/layout/ccl3_core.gds
+
+set out_dir build/layout
+file mkdir $out_dir
+
+# GEOMETRY HELPERS
+proc um {value} { return [format "%.3fum" [expr {round($value / 0.005) * 0.005}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Contacts on one spot, from metal lo up to metal hi
+proc stack {x y lo hi} {
+    set pads {1 0.4 2 0.4 3 0.4 4 0.4 5 1.1 6 2.4 7 2.4}
+    set cuts {1 {via1 0.3} 2 {via2 0.3} 3 {via3 0.3} 4 {via4 0.3} 5 {via5 0.9} 6 {via6 1.9}}
+    for {set m $lo} {$m <= $hi} {incr m} {
+        square metal$m $x $y [dict get $pads $m]
+    }
+    for {set m $lo} {$m < $hi} {incr m} {
+        lassign [dict get $cuts $m] cut size
+        if {$m == 5 && $hi == 5} { continue }
+        square $cut $x $y $size
+    }
+}
+
+proc vline {layer x y1 y2 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
+
+proc hline {layer y x1 x2 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+
+proc pin {name layer x y} {
+    box values [um [expr {$x - 0.15}]] [um [expr {$y - 0.15}]] [um [expr {$x + 0.15}]] [um [expr {$y + 0.15}]]
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+# Places a kit device with the lower left corner of its bounding box at (x, y)
+proc place {generator name x y args} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sg13g2::$generator $name {*}$args
+    set bbox [box values]
+    set dx [expr {$x - [lindex $bbox 0]}]
+    set dy [expr {$y - [lindex $bbox 1]}]
+    if {abs($dx) > 0.001 || abs($dy) > 0.001} {
+        select cell $name
+        move e [um $dx]
+        move n [um $dy]
+        select clear
+        set bbox [list $x $y [expr {[lindex $bbox 2] + $dx}] [expr {[lindex $bbox 3] + $dy}]]
+    }
+    return $bbox
+}
+
+# ROW OF DEVICES UNDER A ROUTING CHANNEL
+# Each item leaves vertical Metal3 drops, one per terminal, that end on its
+# net's Metal4 track in the channel above the row.
+set gap 3.5
+set pitch_track 0.8
+
+proc mos_item {name type w l nf nets x y} {
+    # nets: drain gate source body
+    set generator [expr {$type eq "n" ? "sg13_hv_nmos" : "sg13_hv_pmos"}]
+    set bbox [place $generator $name $x $y w $w l $l nf $nf guard 1 \
+        topc 1 botc 1 conn_gates 1 viasrc 0 viadrn 0 viagate 100]
+    lassign $bbox x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    set step [expr {$l + 0.38}]
+    set ring_x [expr {$nf * $step / 2.0 + 0.59}]
+    set ring_y [expr {$w / 2.0 + 0.67}]
+    set diff_top [expr {$cy + $w / 2.0}]
+    set y_drain [expr {$diff_top - 0.45}]
+    set y_source [expr {$nf == 1 ? $y_drain : $y_drain - 0.65}]
+    set y_gate [expr {$diff_top + 0.22}]
+    set x_left [expr {$cx - $ring_x - 0.6}]
+    set x_right [expr {$cx + $ring_x + 0.6}]
+    lassign $nets drain gate source body
+
+    # Drain and source straps
+    set last_drain $x_left
+    set first_source $x_right
+    for {set k 0} {$k <= $nf} {incr k} {
+        set xs [expr {$cx + ($k - $nf / 2.0) * $step}]
+        if {$k % 2 == 0} {
+            stack $xs $y_drain 1 2
+            set last_drain $xs
+        } else {
+            stack $xs $y_source 1 2
+            if {$xs < $first_source} { set first_source $xs }
+        }
+    }
+    hline metal2 $y_drain [expr {$x_left - 0.2}] [expr {$last_drain + 0.2}] 0.4
+    hline metal2 $y_source [expr {$first_source - 0.2}] [expr {$x_right + 0.2}] 0.4
+    stack $x_left $y_drain 2 3
+    stack $x_right $y_source 2 3
+    hline metal2 $y_gate [expr {$cx - $nf * $step / 2.0}] [expr {$cx + $nf * $step / 2.0}] 0.4
+    stack $cx $y_gate 2 3
+
+    # Body tap on the guard ring
+    set ring_left [expr {$cx - $ring_x}]
+    set ring_top [expr {$cy + $ring_y}]
+    rect metal1 [expr {$ring_left + 0.05}] [expr {$ring_top - 0.16}] [expr {$ring_left + 0.45}] [expr {$ring_top + 0.5}]
+    stack [expr {$ring_left + 0.25}] [expr {$ring_top + 0.3}] 1 3
+
+    set drops [list \
+        [list $drain $x_left $y_drain] \
+        [list $gate $cx $y_gate] \
+        [list $source $x_right $y_source] \
+        [list $body [expr {$ring_left + 0.25}] [expr {$ring_top + 0.3}]]]
+    return [list [expr {$x_right + 0.4}] [expr {$ring_top + 0.6}] $drops]
+}
+
+proc res_item {name w l nets x y} {
+    # nets: r1 r2 body
+    set bbox [place rppd $name $x $y w $w l $l bar 0 guard 1]
+    lassign $bbox x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    set ring_x [expr {$w / 2.0 + 0.64}]
+    set ring_top [expr {$cy + $l / 2.0 + 1.07}]
+    set y_top [expr {$cy + $l / 2.0 + 0.24}]
+    set y_bottom [expr {$cy - $l / 2.0 - 0.24}]
+    set x_top [expr {$cx + $w / 4.0}]
+    set x_bottom [expr {$cx - $w / 4.0}]
+    stack $x_top $y_top 2 3
+    stack $x_bottom $y_bottom 2 3
+    set ring_left [expr {$cx - $ring_x}]
+    rect metal1 [expr {$ring_left + 0.05}] [expr {$ring_top - 0.16}] [expr {$ring_left + 0.45}] [expr {$ring_top + 0.5}]
+    stack [expr {$ring_left + 0.25}] [expr {$ring_top + 0.3}] 1 3
+    lassign $nets r1 r2 body
+    set drops [list \
+        [list $r1 $x_top $y_top] \
+        [list $r2 $x_bottom $y_bottom] \
+        [list $body [expr {$ring_left + 0.25}] [expr {$ring_top + 0.3}]]]
+    return [list [expr {$x2 + 0.5}] [expr {$ring_top + 0.6}] $drops]
+}
+
+proc cap_item {name w l nets x y} {
+    # nets: top bottom
+    set bbox [place cap_cmim $name $x $y w $w l $l wmax 75 lmax 75]
+    lassign $bbox x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set y_stack [expr {$y2 + 3.0}]
+    vline metal6 $cx [expr {$y2 - 3.0}] [expr {$y_stack + 0.82}] 1.64
+    stack $cx $y_stack 3 6
+    rect metal5 [expr {$x1 + 0.5}] [expr {$y2 - 0.1}] [expr {$x1 + 1.5}] [expr {$y2 + 1.5}]
+    stack [expr {$x1 + 1.0}] [expr {$y2 + 1.1}] 3 5
+    lassign $nets top bottom
+    set drops [list [list $top $cx $y_stack] [list $bottom [expr {$x1 + 1.0}] [expr {$y2 + 1.1}]]]
+    return [list $x2 [expr {$y_stack + 1.0}] $drops]
+}
+
+# Draws the items left to right from (x0, y0), then the channel; ports span the
+# whole width. Returns a dict of port name to track height.
+proc draw_row {items ports x0 y0 {span {}}} {
+    global gap pitch_track
+    set x $x0
+    set top $y0
+    set drops {}
+    foreach item $items {
+        set kind [lindex $item 0]
+        switch $kind {
+            mos { lassign $item kind name type w l nf nets
+                  lassign [mos_item $name $type $w $l $nf $nets $x $y0] right high item_drops }
+            res { lassign $item kind name w l nets
+                  lassign [res_item $name $w $l $nets $x $y0] right high item_drops }
+            cap { lassign $item kind name w l nets
+                  lassign [cap_item $name $w $l $nets $x $y0] right high item_drops }
+        }
+        lappend drops {*}$item_drops
+        set top [expr {max($top, $high)}]
+        set x [expr {$right + $gap}]
+    }
+    set x_end [expr {$x - $gap + 1.0}]
+    set x_start [expr {$x0 - 1.0}]
+    if {$span ne {}} {
+        set x_start [expr {min($x_start, [lindex $span 0])}]
+        set x_end [expr {max($x_end, [lindex $span 1])}]
+    }
+
+    # Channel tracks
+    set nets $ports
+    foreach drop $drops {
+        set net [lindex $drop 0]
+        if {[lsearch -exact $nets $net] < 0} { lappend nets $net }
+    }
+    set y_track [expr {$top + 1.0}]
+    set tracks {}
+    foreach net $nets {
+        dict set tracks $net $y_track
+        set y_track [expr {$y_track + $pitch_track}]
+    }
+    foreach net $nets {
+        set yt [dict get $tracks $net]
+        if {[lsearch -exact $ports $net] >= 0 || $span ne {}} {
+            set lo $x_start
+            set hi $x_end
+        } else {
+            set lo 1e9
+            set hi -1e9
+            foreach drop $drops {
+                if {[lindex $drop 0] eq $net} {
+                    set lo [expr {min($lo, [lindex $drop 1])}]
+                    set hi [expr {max($hi, [lindex $drop 1])}]
+                }
+            }
+            set lo [expr {$lo - 0.2}]
+            set hi [expr {$hi + 0.2}]
+        }
+        hline metal4 $yt $lo $hi 0.4
+    }
+    foreach drop $drops {
+        lassign $drop net xd yd
+        set yt [dict get $tracks $net]
+        vline metal3 $xd [expr {$yd - 0.2}] [expr {$yt + 0.2}] 0.3
+        stack $xd $yt 3 4
+    }
+    foreach net $ports {
+        pin $net metal4 [expr {$x_start + 0.2}] [dict get $tracks $net]
+    }
+    global row_drops
+    set row_drops $drops
+    return [list $tracks $x_start $x_end $y_track]
+}
+
+# Expands a device table and a placement order into row items
+proc device_items {devices order} {
+    foreach row $devices {
+        lassign $row name type w l nf parts d g s b
+        dict set table $name [list $type $w $l $nf $parts [list $d $g $s $b]]
+    }
+    set items {}
+    set count 0
+    foreach entry $order {
+        if {[string match "dummy:*" $entry]} {
+            set like [string range $entry 6 end]
+            lassign [dict get $table $like] type w l nf parts
+            set rail [expr {$type eq "n" ? "vss" : "vdda"}]
+            set finger [expr {double($w) / $nf}]
+            lappend items [list mos dummy[incr count] $type $finger $l 2 [list $rail $rail $rail $rail]]
+            continue
+        }
+        lassign [split $entry .] name part
+        lassign [dict get $table $name] type w l nf parts nets
+        set fingers [expr {$nf / $parts}]
+        set finger [expr {double($w) / $nf}]
+        set label [expr {$part eq "" ? $name : "${name}_$part"}]
+        lappend items [list mos [string tolower $label] $type $finger $l $fingers $nets]
+    }
+    return $items
+}
+
+# CAPACITOR BANK
+# Unit capacitors sit in an array with a ring of dummies. Each bottom plate
+# drops through a tab to a Metal2 line of its net under the array; the top
+# plates are joined on TopMetal2 with the base capacitor.
+proc draw_bank {cell unit base pattern switches order} {
+    global row_drops
+    cellname create $cell
+    load $cell
+    lassign $unit unit_w unit_l
+    lassign $base base_w base_l
+    set rows [expr {[llength $pattern] + 2}]
+    set cols [expr {[llength [lindex $pattern 0]] + 2}]
+    set step_x [expr {$unit_w + 1.2 + 3.5}]
+    set step_y [expr {$unit_l + 1.2 + 3.5}]
+    set array_w [expr {$cols * $step_x}]
+    set base_x [expr {$array_w + 2.0}]
+    set width [expr {$base_x + $base_w + 1.2 + 1.0}]
+    set offsets [dict create bot0 [expr {-$unit_w / 3.0}] bot1 [expr {-$unit_w / 9.0}] \
+        bot2 [expr {$unit_w / 9.0}] vss [expr {$unit_w / 3.0}]]
+
+    # Switches and channel
+    # The switch row is drawn once in a scratch cell and then shifted until no
+    # drop lands under a bottom plate line.
+    set keep_out [list [expr {$base_x + ($base_w + 1.2) / 2.0}] 1.5 [expr {$base_x + 2.0}] 0.8]
+    for {set c 0} {$c < $cols} {incr c} {
+        set column_nets vss
+        if {$c > 0 && $c < $cols - 1} {
+            foreach pattern_row $pattern {
+                set token [lindex $pattern_row [expr {$c - 1}]]
+                if {$token ne "d"} { lappend column_nets bot$token }
+            }
+        }
+        foreach net [lsort -unique $column_nets] {
+            lappend keep_out [expr {$c * $step_x + ($unit_w + 1.2) / 2.0 + [dict get $offsets $net]}] 0.65
+        }
+    }
+    set items [device_items $switches $order]
+    cellname create ${cell}_trial
+    load ${cell}_trial
+    draw_row $items {top trim0 trim1 trim2 vss} 0 0
+    set shift 2.0
+    while {$shift < 150.0} {
+        set clear 1
+        foreach drop $row_drops {
+            foreach {xk room} $keep_out {
+                if {abs([lindex $drop 1] + $shift - $xk) < $room} { set clear 0 }
+            }
+        }
+        if {$clear} { break }
+        set shift [expr {$shift + 0.25}]
+    }
+    load $cell
+    cellname delete ${cell}_trial
+    lassign [draw_row $items {top trim0 trim1 trim2 vss} $shift 0 [list -1.0 $width]] tracks x_start x_end y_end
+    set y_array [expr {$y_end + 4.0}]
+
+    # Unit array
+    set lines {}
+    set bars {}
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $cols} {incr c} {
+            set token d
+            if {$r > 0 && $r < $rows - 1 && $c > 0 && $c < $cols - 1} {
+                set token [lindex $pattern [expr {$rows - 2 - $r}] [expr {$c - 1}]]
+            }
+            set net [expr {$token eq "d" ? "vss" : "bot$token"}]
+            set x [expr {$c * $step_x}]
+            set y [expr {$y_array + $r * $step_y}]
+            lassign [place cap_cmim c_${r}_$c $x $y w $unit_w l $unit_l] x1 y1 x2 y2
+            set cx [expr {($x1 + $x2) / 2.0}]
+            set cy [expr {($y1 + $y2) / 2.0}]
+            set tx [expr {$cx + [dict get $offsets $net]}]
+            set ty [expr {$y1 - 1.2}]
+            rect metal5 [expr {$tx - 0.6}] [expr {$y1 + 0.1}] [expr {$tx + 0.6}] [expr {$y1 - 1.8}]
+            stack $tx $ty 2 5
+            if {$token eq "d"} {
+                rect metal6 [expr {$tx - 0.82}] [expr {$cy - $unit_l / 2.0 + 1.0}] [expr {$tx + 0.82}] [expr {$ty - 0.82}]
+                square via5 $tx $ty 0.9
+            } else {
+                square via6 $cx $cy 1.9
+                square metal7 $cx $cy 2.4
+                dict lappend bars $r $cx $cy
+            }
+            set key "$tx $net"
+            if {![dict exists $lines $key] || [dict get $lines $key] < $ty} { dict set lines $key $ty }
+        }
+    }
+
+    # Base capacitor
+    lassign [place cap_cmim c_base $base_x $y_array w $base_w l $base_l wmax 75 lmax 75] x1 y1 x2 y2
+    set bx [expr {($x1 + $x2) / 2.0}]
+    set by [expr {($y1 + $y2) / 2.0}]
+    square via6 $bx $by 1.9
+    set tx [expr {$x1 + 2.0}]
+    set ty [expr {$y1 - 1.2}]
+    rect metal5 [expr {$tx - 0.6}] [expr {$y1 + 0.1}] [expr {$tx + 0.6}] [expr {$y1 - 1.8}]
+    stack $tx $ty 2 5
+    dict set lines "$tx vss" $ty
+
+    # Top plates on TopMetal2
+    set y_low $by
+    set y_high $by
+    dict for {r points} $bars {
+        set xs {}
+        foreach {px py} $points { lappend xs $px }
+        set y_bar [lindex $points 1]
+        hline metal7 $y_bar [expr {[tcl::mathfunc::min {*}$xs] - 1.5}] [expr {$bx + 1.5}] 3.0
+        set y_low [expr {min($y_low, $y_bar)}]
+        set y_high [expr {max($y_high, $y_bar)}]
+    }
+    set y_top [dict get $tracks top]
+    vline metal7 $bx [expr {$y_top - 1.5}] [expr {$y_high + 1.5}] 3.0
+    stack $bx $y_top 4 7
+
+    # Bottom plate lines down to the channel
+    foreach drop $row_drops {
+        set xd [lindex $drop 1]
+        dict for {key ty} $lines {
+            if {abs([lindex $key 0] - $xd) < 0.65} { error "$cell: line at $key meets a drop at $xd" }
+        }
+        if {abs($bx - $xd) < 1.5} { error "$cell: top stack meets a drop at $xd" }
+    }
+    dict for {key ty} $lines {
+        lassign $key tx net
+        set yt [dict get $tracks $net]
+        vline metal2 $tx [expr {$yt - 0.2}] [expr {$ty + 0.2}] 0.3
+        stack $tx $yt 2 4
+    }
+    save $cell
+    return [list $tracks $x_start $x_end]
+}
+
+# TERMINATION AND X RESISTORS
+proc draw_resistors {} {
+    cellname create ccl3_res
+    load ccl3_res
+    # name r1 r2
+    set resistors {
+        dummy_left vss vss
+        rs  inp n1
+        ra1 x1  vcm
+        ra2 x2  vcm
+        rb3 x3  vcm
+        rb4 x4  vcm
+        rl  out vcm
+        dummy_right vss vss
+    }
+    set size {4 15.16}
+    set items {}
+    foreach {name r1 r2} $resistors {
+        lappend items [list res $name {*}$size [list $r1 $r2 vss]]
+    }
+    set result [draw_row $items {inp n1 x1 x2 x3 x4 out vcm vss} 1.0 0]
+    save ccl3_res
+    return $result
+}
+
+# CONVEYORS
+# A resize is an edit of the device table: total width, length, fingers, and
+# the number of parts that the placement order interleaves.
+proc draw_ccii_pos {} {
+    cellname create ccii_pos
+    load ccii_pos
+    set devices {
+        {MT   p 138  2    12 2 cs  vbp vdda vdda}
+        {M1   p 125  0.5  10 2 d2  x   cs   cs}
+        {M2   p 125  0.5  10 2 a   y   cs   cs}
+        {ML1  n 12   0.45 2  1 n1  d2  vss  vss}
+        {MLC1 n 10   0.45 2  1 d2  vcn n1   vss}
+        {ML2  n 12   0.45 2  1 n2  d2  vss  vss}
+        {MLC2 n 10   0.45 2  1 a   vcn n2   vss}
+        {MO   n 100  0.45 20 4 o1  a   vss  vss}
+        {MOC  n 100  0.45 20 4 x   vcn o1   vss}
+        {MPX  p 276  2    24 4 px  vbp vdda vdda}
+        {MPXC p 48   0.5  4  2 x   vcp px   vdda}
+        {MZ   n 100  0.45 20 4 z1  a   vss  vss}
+        {MZC  n 100  0.45 20 4 z   vcn z1   vss}
+        {MPZ  p 276  2    24 4 pz  vbp vdda vdda}
+        {MPZC p 48   0.5  4  2 z   vcp pz   vdda}
+    }
+    set order {
+        MT.1 MT.2
+        dummy:M1 M1.1 M2.1 M2.2 M1.2 dummy:M1
+        dummy:MPX MPX.1 MPZ.1 MPZ.2 MPX.2 MPX.3 MPZ.3 MPZ.4 MPX.4 dummy:MPX
+        MPXC.1 MPZC.1 MPZC.2 MPXC.2
+        ML1 MLC1 ML2 MLC2
+        dummy:MO MO.1 MZ.1 MZ.2 MO.2 MO.3 MZ.3 MZ.4 MO.4 dummy:MO
+        dummy:MOC MOC.1 MZC.1 MZC.2 MOC.2 MOC.3 MZC.3 MZC.4 MOC.4 dummy:MOC
+    }
+    set items [device_items $devices $order]
+    lappend items {res xrc 2 0.5 {cc n2 vss}}
+    lappend items {cap xcc 18 18 {x cc}}
+    set result [draw_row $items {y x z vdda vss vbp vcp vbn vcn} 1.0 0]
+    save ccii_pos
+    return $result
+}
+
+proc draw_ccii_neg {} {
+    cellname create ccii_neg
+    load ccii_neg
+    set devices {
+        {MT   p 138   2    12 2 cs   vbp  vdda vdda}
+        {M1   p 125   0.5  10 2 d2   x    cs   cs}
+        {M2   p 125   0.5  10 2 a    y    cs   cs}
+        {ML1  n 12    0.45 2  1 n1   d2   vss  vss}
+        {MLC1 n 10    0.45 2  1 d2   vcn  n1   vss}
+        {ML2  n 12    0.45 2  1 n2   d2   vss  vss}
+        {MLC2 n 10    0.45 2  1 a    vcn  n2   vss}
+        {MO   n 100   0.45 20 4 o1   a    vss  vss}
+        {MOC  n 100   0.45 20 4 x    vcn  o1   vss}
+        {MPX  p 276   2    24 4 px   vbp  vdda vdda}
+        {MPXC p 48    0.5  4  2 x    vcp  px   vdda}
+        {MZ   n 100   0.45 20 4 z1   a    vss  vss}
+        {MZC  n 100   0.45 20 4 pd   vcn  z1   vss}
+        {MPD  p 22.5  0.45 2  2 p1   pd   vdda vdda}
+        {MPDC p 34    0.45 4  2 pd   vcpl p1   vdda}
+        {MPO  p 22.34 0.45 2  2 p2   pd   vdda vdda}
+        {MPOC p 34    0.45 4  2 z    vcpl p2   vdda}
+        {MPB  p 1     4    1  1 vcpl vcpl vdda vdda}
+        {MSB  n 4.5   2    1  1 sb   vbn  vss  vss}
+        {MSBC n 4.5   0.45 1  1 vcpl vcn  sb   vss}
+        {MS   n 108   2    12 2 s1   vbn  vss  vss}
+        {MSC  n 100   0.45 20 4 z    vcn  s1   vss}
+    }
+    set order {
+        MT.1 MT.2
+        dummy:M1 M1.1 M2.1 M2.2 M1.2 dummy:M1
+        MPX.1 MPX.2 MPX.3 MPX.4 MPXC.1 MPXC.2
+        dummy:MPD MPD.1 MPO.1 MPO.2 MPD.2 dummy:MPD
+        MPDC.1 MPOC.1 MPOC.2 MPDC.2
+        MPB
+        ML1 MLC1 ML2 MLC2 MSB MSBC
+        dummy:MO MO.1 MZ.1 MZ.2 MO.2 MO.3 MZ.3 MZ.4 MO.4 dummy:MO
+        dummy:MOC MOC.1 MZC.1 MZC.2 MOC.2 MOC.3 MZC.3 MZC.4 MOC.4 dummy:MOC
+        MS.1 MS.2 MSC.1 MSC.2 MSC.3 MSC.4
+    }
+    set items [device_items $devices $order]
+    lappend items {res xrc 2 0.5 {cc n2 vss}}
+    lappend items {cap xcc 18 18 {x cc}}
+    set result [draw_row $items {y x z vdda vss vbp vcp vbn vcn} 1.0 0]
+    save ccii_neg
+    return $result
+}
+
+# BANKS
+proc draw_banks {} {
+    set unit {13.36 13.36}
+    set corners {
+        {2 1 2}
+        {d 0 d}
+        {2 1 2}
+    }
+    set middle {
+        {2 1 1 2}
+        {d 2 2 0}
+        {0 2 2 d}
+        {2 1 1 2}
+    }
+    set small_switches {
+        {M0 n 16 0.45 2 1 bot0 trim0 vss vss}
+        {M1 n 32 0.45 4 1 bot1 trim1 vss vss}
+        {M2 n 64 0.45 8 2 bot2 trim2 vss vss}
+    }
+    set large_switches {
+        {M0 n 32  0.45 4  1 bot0 trim0 vss vss}
+        {M1 n 64  0.45 8  2 bot1 trim1 vss vss}
+        {M2 n 128 0.45 16 4 bot2 trim2 vss vss}
+    }
+    set result {}
+    dict set result cap_bank1 [draw_bank cap_bank1 $unit {35.97 35.97} $corners $small_switches {M0 M1 M2.1 M2.2}]
+    dict set result cap_bank2 [draw_bank cap_bank2 $unit {51.01 51.01} $middle $large_switches {M0 M1.1 M1.2 M2.1 M2.2 M2.3 M2.4}]
+    dict set result cap_bank3 [draw_bank cap_bank3 $unit {25.09 25.09} $corners $small_switches {M0 M1 M2.1 M2.2}]
+    return $result
+}
+
+proc write_part {cell} {
+    global out_dir
+    load $cell
+    gds write $out_dir/$cell.gds
+}
