@@ -6,7 +6,7 @@ CONFIG := signoff/lpf3.toml
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic sim test clean
+.PHONY: all netlists logic sim test clean layout picture
 .DELETE_ON_ERROR:
 
 all: netlists logic sim
@@ -29,6 +29,25 @@ build/logic/tm_seq.spice: rtl/tm_seq.sv flow/synth.tcl
 	@mkdir -p $(@D)
 	TMPDIR=/tmp yosys -q -c flow/synth.tcl
 	@test -s $@
+
+# LAYOUT
+# Magic draws the core from the kit's generators; EXTBlock is added afterwards
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/ccl3_core.gds
+
+build/layout/ccl3_core.gds: layout/ccl3_core.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ccl3_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	$(PYTHON_EXE) layout/extblock.py $@
+	@test -s $@
+
+picture: doc/ccl3_core_layout.png
+
+doc/ccl3_core_layout.png: build/layout/ccl3_core.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
 
 # TYPICAL-CORNER SIMULATION
 sim: netlists logic

@@ -1,5 +1,3 @@
-# Magic batch script: draws ccl3_core and writes build/layout/ccl3_core.gds
-
 set out_dir build/layout
 file mkdir $out_dir
 
@@ -393,7 +391,6 @@ proc draw_bank {cell unit base pattern switches order} {
         vline metal2 $tx [expr {$yt - 0.2}] [expr {$ty + 0.2}] 0.3
         stack $tx $yt 2 4
     }
-    save $cell
     return [list $tracks $x_start $x_end]
 }
 
@@ -418,7 +415,6 @@ proc draw_resistors {} {
         lappend items [list res $name {*}$size [list $r1 $r2 vss]]
     }
     set result [draw_row $items {inp n1 x1 x2 x3 x4 out vcm vss} 1.0 0]
-    save ccl3_res
     return $result
 }
 
@@ -458,7 +454,6 @@ proc draw_ccii_pos {} {
     lappend items {res xrc 2 0.5 {cc n2 vss}}
     lappend items {cap xcc 18 18 {x cc}}
     set result [draw_row $items {y x z vdda vss vbp vcp vbn vcn} 1.0 0]
-    save ccii_pos
     return $result
 }
 
@@ -505,7 +500,6 @@ proc draw_ccii_neg {} {
     lappend items {res xrc 2 0.5 {cc n2 vss}}
     lappend items {cap xcc 18 18 {x cc}}
     set result [draw_row $items {y x z vdda vss vbp vcp vbn vcn} 1.0 0]
-    save ccii_neg
     return $result
 }
 
@@ -545,3 +539,143 @@ proc write_part {cell} {
     load $cell
     gds write $out_dir/$cell.gds
 }
+
+# TOP CELL
+proc cell_box {cell} {
+    load $cell
+    select top cell
+    findbox
+    set bbox [box values]
+    select clear
+    return $bbox
+}
+
+# Places a block with its lower left corner at (x, y); returns the port
+# heights and the x of its left and right port ends in top-cell units.
+proc place_block {cell name result x y flip} {
+    lassign $result tracks x_start x_end
+    lassign [cell_box $cell] bx1 by1 bx2 by2
+    load ccl3_core
+    box values [um $x] [um $y] [um $x] [um $y]
+    if {$flip} { getcell $cell h } else { getcell $cell }
+    identify $name
+    set ports {}
+    dict for {net yt} $tracks {
+        dict set ports $net [expr {$y + $yt - $by1}]
+    }
+    if {$flip} {
+        set left [expr {$x + $bx2 - $x_end}]
+        set right [expr {$x + $bx2 - $x_start}]
+    } else {
+        set left [expr {$x + $x_start - $bx1}]
+        set right [expr {$x + $x_end - $bx1}]
+    }
+    return [list $ports $left $right [expr {$x + $bx2 - $bx1}] [expr {$y + $by2 - $by1}]]
+}
+
+proc draw_core {} {
+    global pitch_track
+    set banks [draw_banks]
+    set pos [draw_ccii_pos]
+    set neg [draw_ccii_neg]
+    set resistors [draw_resistors]
+    cellname create ccl3_core
+
+    # Floorplan
+    # Risers from the blocks to the top channel share the gaps beside the
+    # conveyor columns; each gap is as wide as its risers need.
+    set riser_gap 0.8
+    set column_w [expr {max([lindex [cell_box ccii_pos] 2] - [lindex [cell_box ccii_pos] 0], \
+        [lindex [cell_box ccii_neg] 2] - [lindex [cell_box ccii_neg] 0])}]
+    set pos_h [expr {[lindex [cell_box ccii_pos] 3] - [lindex [cell_box ccii_pos] 1]}]
+    set neg_h [expr {[lindex [cell_box ccii_neg] 3] - [lindex [cell_box ccii_neg] 1]}]
+    set res_h [expr {[lindex [cell_box ccl3_res] 3] - [lindex [cell_box ccl3_res] 1]}]
+    set bank1_w [expr {[lindex [cell_box cap_bank1] 2] - [lindex [cell_box cap_bank1] 0]}]
+    set bank2_w [expr {[lindex [cell_box cap_bank2] 2] - [lindex [cell_box cap_bank2] 0]}]
+    set res_w [expr {[lindex [cell_box ccl3_res] 2] - [lindex [cell_box ccl3_res] 0]}]
+    set middle_w [expr {max($bank2_w, $res_w)}]
+    set outer_gap [expr {25 * $riser_gap + 4.0}]
+    set inner_gap [expr {16 * $riser_gap + 4.0}]
+
+    set x_c1 0.0
+    set x_left_column [expr {$bank1_w + $outer_gap}]
+    set x_middle [expr {$x_left_column + $column_w + $inner_gap}]
+    set x_right_column [expr {$x_middle + $middle_w + 4.0}]
+    set x_c3 [expr {$x_right_column + $column_w + $outer_gap}]
+    set y_upper [expr {$neg_h + 4.0}]
+
+    set blocks {}
+    dict set blocks c1 [place_block cap_bank1 c1 [dict get $banks cap_bank1] $x_c1 0 0]
+    dict set blocks u4 [place_block ccii_neg u4 $neg $x_left_column 0 0]
+    dict set blocks u1 [place_block ccii_pos u1 $pos $x_left_column $y_upper 0]
+    dict set blocks rres [place_block ccl3_res rres $resistors $x_middle 0 0]
+    dict set blocks c2 [place_block cap_bank2 c2 [dict get $banks cap_bank2] $x_middle [expr {$res_h + 4.0}] 0]
+    dict set blocks u3 [place_block ccii_pos u3 $pos [expr {$x_right_column + $column_w - \
+        ([lindex [cell_box ccii_pos] 2] - [lindex [cell_box ccii_pos] 0])}] 0 1]
+    dict set blocks u2 [place_block ccii_neg u2 $neg [expr {$x_right_column + $column_w - \
+        ([lindex [cell_box ccii_neg] 2] - [lindex [cell_box ccii_neg] 0])}] $y_upper 1]
+    dict set blocks c3 [place_block cap_bank3 c3 [dict get $banks cap_bank3] $x_c3 0 1]
+    load ccl3_core
+
+    # Block pins to core nets
+    set bank_nets {top trim0 trim1 trim2 vss}
+    set conveyor_nets {y x z vdda vss vbp vcp vbn vcn}
+    set links {
+        c1 {n1 trim0 trim1 trim2 vss} right
+        u1 {n1 x1 n2 vdda vss vbp vcp vbn vcn} left
+        u4 {n2 x4 n1 vdda vss vbp vcp vbn vcn} left
+        rres {inp n1 x1 x2 x3 x4 out vcm vss} left
+        c2 {n2 trim0 trim1 trim2 vss} left
+        u2 {out x2 n2 vdda vss vbp vcp vbn vcn} right
+        u3 {n2 x3 out vdda vss vbp vcp vbn vcn} right
+        c3 {out trim0 trim1 trim2 vss} left
+    }
+
+    # Riser slots, counted outward from each block edge
+    set x_high 0
+    set y_high 0
+    dict for {name block} $blocks {
+        set x_high [expr {max($x_high, [lindex $block 3])}]
+        set y_high [expr {max($y_high, [lindex $block 4])}]
+    }
+    set core_nets {inp out vcm trim0 trim1 trim2 vbp vcp vbn vcn n1 n2 x1 x2 x3 x4 vdda vss}
+    set y_channel [expr {$y_high + 3.0}]
+    set channel {}
+    foreach net $core_nets {
+        dict set channel $net $y_channel
+        set y_channel [expr {$y_channel + $pitch_track}]
+    }
+
+    set used {}
+    foreach {name nets side} $links {
+        lassign [dict get $blocks $name] ports left right
+        set inner_nets [expr {[string match c* $name] ? $bank_nets : ([string match u* $name] ? $conveyor_nets : $nets)}]
+        set slot_key "$side [expr {$side eq "left" ? $left : $right}]"
+        foreach net $nets inner $inner_nets {
+            set y_port [dict get $ports $inner]
+            dict incr used $slot_key
+            set n [dict get $used $slot_key]
+            if {$side eq "left"} {
+                set x_riser [expr {$left - 1.0 - $n * $riser_gap}]
+                hline metal4 $y_port $x_riser $left 0.4
+            } else {
+                set x_riser [expr {$right + 1.0 + $n * $riser_gap}]
+                hline metal4 $y_port $right $x_riser 0.4
+            }
+            set y_top [dict get $channel $net]
+            stack $x_riser $y_port 3 4
+            vline metal3 $x_riser [expr {$y_port - 0.2}] [expr {$y_top + 0.2}] 0.3
+            stack $x_riser $y_top 3 4
+        }
+    }
+
+    # Top channel and core pins
+    dict for {net yt} $channel {
+        hline metal4 $yt -1.0 [expr {$x_high + 1.0}] 0.4
+        pin $net metal4 -0.8 $yt
+    }
+}
+
+draw_core
+write_part ccl3_core
+quit -noprompt

@@ -3,15 +3,15 @@
 .subckt ccl3_core inp out vcm trim0 trim1 trim2 vbp vcp vbn vcn n1 n2 x1 x2 x3 x4 vdda vss
 
 * TERMINATIONS
-* 1 kOhm each: rppd w=2u l=7.465u, one geometry for all six so they track
-xrs inp n1 vss rppd w=2u l=7.465u b=0 m=1
-xrl out vcm vss rppd w=2u l=7.465u b=0 m=1
+* 1 kOhm each: rppd w=4u l=15.16u, one geometry for all six so they track
+xrs inp n1 vss rppd w=4u l=15.16u b=0 m=1
+xrl out vcm vss rppd w=4u l=15.16u b=0 m=1
 
 * CONVEYOR X RESISTORS
-xra1 x1 vcm vss rppd w=2u l=7.465u b=0 m=1
-xra2 x2 vcm vss rppd w=2u l=7.465u b=0 m=1
-xrb3 x3 vcm vss rppd w=2u l=7.465u b=0 m=1
-xrb4 x4 vcm vss rppd w=2u l=7.465u b=0 m=1
+xra1 x1 vcm vss rppd w=4u l=15.16u b=0 m=1
+xra2 x2 vcm vss rppd w=4u l=15.16u b=0 m=1
+xrb3 x3 vcm vss rppd w=4u l=15.16u b=0 m=1
+xrb4 x4 vcm vss rppd w=4u l=15.16u b=0 m=1
 
 * SIMULATED INDUCTOR
 * u1 and u2 put Ga*(v(n1) - v(out)) into n2, u3 and u4 return Gb*v(n2) to out and n1
@@ -25,13 +25,4 @@ xc1 n1  trim0 trim1 trim2 vss cap_bank1
 xc2 n2  trim0 trim1 trim2 vss cap_bank2
 xc3 out trim0 trim1 trim2 vss cap_bank3
 
-* ESTIMATED WIRE LOADS
-* Until the core is drawn: ladder nodes run across all four conveyors, X nodes stay local
-xw1 n1  vss cparasitic c=40f
-xw2 n2  vss cparasitic c=60f
-xw3 out vss cparasitic c=40f
-xwx1 x1 vss cparasitic c=15f
-xwx2 x2 vss cparasitic c=15f
-xwx3 x3 vss cparasitic c=15f
-xwx4 x4 vss cparasitic c=15f
 .ends ccl3_core
