@@ -3,7 +3,7 @@
 .subckt ccl3_core inp out vcm trim0 trim1 trim2 vbp vcp vbn vcn n1 n2 x1 x2 x3 x4 vdda vss
 
 * TERMINATIONS
-* 1 kOhm each: rppd w=4u l=15.16u, one geometry for all six so they track
+* 1 kOhm each: one geometry for all six so they track, 60 um2 each so their mismatch stays a small part of the corner spread
 xrs inp n1 vss rppd w=4u l=15.16u b=0 m=1
 xrl out vcm vss rppd w=4u l=15.16u b=0 m=1
 
