@@ -35,14 +35,17 @@ build/logic/tm_seq.spice: rtl/tm_seq.sv flow/synth.tcl
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-layout: build/layout/ccl3_core.gds
+LAYOUTS := build/layout/ccl3_core.gds build/layout/bias_gen.gds
 
-build/layout/ccl3_core.gds: layout/ccl3_core.tcl layout/extblock.py
-	@mkdir -p $(@D)
-	rm -f $@
+layout: $(LAYOUTS)
+
+# One Magic run writes both blocks
+$(LAYOUTS) &: layout/ccl3_core.tcl layout/extblock.py
+	@mkdir -p build/layout
+	rm -f $(LAYOUTS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ccl3_core.tcl < /dev/null > build/layout/magic.log 2>&1
-	$(PYTHON_EXE) layout/extblock.py $@
-	@test -s $@
+	$(PYTHON_EXE) layout/extblock.py $(LAYOUTS)
+	@for gds in $(LAYOUTS); do test -s $$gds || exit 1; done
 
 picture: doc/ccl3_core_layout.png
 

@@ -68,7 +68,7 @@ proc place {generator name x y args} {
 # Each item leaves vertical Metal3 drops, one per terminal, that end on its
 # net's Metal4 track in the channel above the row.
 set gap 3.5
-set pitch_track 0.8
+set pitch_track 2.0
 
 proc mos_item {name type w l nf nets x y} {
     # nets: drain gate source body
@@ -203,22 +203,24 @@ proc draw_row {items ports x0 y0 {span {}}} {
         dict set tracks $net $y_track
         set y_track [expr {$y_track + $pitch_track}]
     }
+    # A port track runs from its pin at the left end to its last drop, since
+    # every extra micron of a ladder node's track adds to the ladder capacitor.
     foreach net $nets {
         set yt [dict get $tracks $net]
-        if {[lsearch -exact $ports $net] >= 0 || $span ne {}} {
+        set lo 1e9
+        set hi -1e9
+        foreach drop $drops {
+            if {[lindex $drop 0] eq $net} {
+                set lo [expr {min($lo, [lindex $drop 1] - 0.2)}]
+                set hi [expr {max($hi, [lindex $drop 1] + 0.2)}]
+            }
+        }
+        if {$span ne {}} {
             set lo $x_start
             set hi $x_end
-        } else {
-            set lo 1e9
-            set hi -1e9
-            foreach drop $drops {
-                if {[lindex $drop 0] eq $net} {
-                    set lo [expr {min($lo, [lindex $drop 1])}]
-                    set hi [expr {max($hi, [lindex $drop 1])}]
-                }
-            }
-            set lo [expr {$lo - 0.2}]
-            set hi [expr {$hi + 0.2}]
+        } elseif {[lsearch -exact $ports $net] >= 0} {
+            set lo $x_start
+            set hi [expr {max($hi, $x_start + 1.0)}]
         }
         hline metal4 $yt $lo $hi 0.4
     }
@@ -236,8 +238,9 @@ proc draw_row {items ports x0 y0 {span {}}} {
     return [list $tracks $x_start $x_end $y_track]
 }
 
-# Expands a device table and a placement order into row items
-proc device_items {devices order} {
+# Expands a device table and a placement order into row items; passives
+# names an item for each order entry that is not a transistor
+proc device_items {devices order {passives {}}} {
     foreach row $devices {
         lassign $row name type w l nf parts d g s b
         dict set table $name [list $type $w $l $nf $parts [list $d $g $s $b]]
@@ -245,6 +248,10 @@ proc device_items {devices order} {
     set items {}
     set count 0
     foreach entry $order {
+        if {[dict exists $passives $entry]} {
+            lappend items [dict get $passives $entry]
+            continue
+        }
         if {[string match "dummy:*" $entry]} {
             set like [string range $entry 6 end]
             lassign [dict get $table $like] type w l nf parts
@@ -441,18 +448,22 @@ proc draw_ccii_pos {} {
         {MPZ  p 276  2    24 4 pz  vbp vdda vdda}
         {MPZC p 48   0.5  4  2 z   vcp pz   vdda}
     }
+    set passives {
+        XCC {cap xcc 18 18 {x cc}}
+        XRC {res xrc 2 0.5 {cc n2 vss}}
+    }
+    # Devices on x, y and z come first, next to the ports
     set order {
-        MT.1 MT.2
-        dummy:M1 M1.1 M2.1 M2.2 M1.2 dummy:M1
-        dummy:MPX MPX.1 MPZ.1 MPZ.2 MPX.2 MPX.3 MPZ.3 MPZ.4 MPX.4 dummy:MPX
         MPXC.1 MPZC.1 MPZC.2 MPXC.2
+        dummy:M1 M1.1 M2.1 M2.2 M1.2 dummy:M1
+        dummy:MOC MOC.1 MZC.1 MZC.2 MOC.2 MOC.3 MZC.3 MZC.4 MOC.4 dummy:MOC
+        XCC XRC
+        MT.1 MT.2
+        dummy:MPX MPX.1 MPZ.1 MPZ.2 MPX.2 MPX.3 MPZ.3 MPZ.4 MPX.4 dummy:MPX
         ML1 MLC1 ML2 MLC2
         dummy:MO MO.1 MZ.1 MZ.2 MO.2 MO.3 MZ.3 MZ.4 MO.4 dummy:MO
-        dummy:MOC MOC.1 MZC.1 MZC.2 MOC.2 MOC.3 MZC.3 MZC.4 MOC.4 dummy:MOC
     }
-    set items [device_items $devices $order]
-    lappend items {res xrc 2 0.5 {cc n2 vss}}
-    lappend items {cap xcc 18 18 {x cc}}
+    set items [device_items $devices $order $passives]
     set result [draw_row $items {y x z vdda vss vbp vcp vbn vcn} 1.0 0]
     return $result
 }
@@ -484,23 +495,53 @@ proc draw_ccii_neg {} {
         {MS   n 108   2    12 2 s1   vbn  vss  vss}
         {MSC  n 100   0.45 20 4 z    vcn  s1   vss}
     }
+    set passives {
+        XCC {cap xcc 18 18 {x cc}}
+        XRC {res xrc 2 0.5 {cc n2 vss}}
+    }
     set order {
-        MT.1 MT.2
+        MPXC.1 MPXC.2
         dummy:M1 M1.1 M2.1 M2.2 M1.2 dummy:M1
-        MPX.1 MPX.2 MPX.3 MPX.4 MPXC.1 MPXC.2
-        dummy:MPD MPD.1 MPO.1 MPO.2 MPD.2 dummy:MPD
+        MSC.1 MSC.2 MSC.3 MSC.4
         MPDC.1 MPOC.1 MPOC.2 MPDC.2
+        dummy:MOC MOC.1 MZC.1 MZC.2 MOC.2 MOC.3 MZC.3 MZC.4 MOC.4 dummy:MOC
+        XCC XRC
+        MS.1 MS.2
+        MT.1 MT.2
+        MPX.1 MPX.2 MPX.3 MPX.4
+        dummy:MPD MPD.1 MPO.1 MPO.2 MPD.2 dummy:MPD
         MPB
         ML1 MLC1 ML2 MLC2 MSB MSBC
         dummy:MO MO.1 MZ.1 MZ.2 MO.2 MO.3 MZ.3 MZ.4 MO.4 dummy:MO
-        dummy:MOC MOC.1 MZC.1 MZC.2 MOC.2 MOC.3 MZC.3 MZC.4 MOC.4 dummy:MOC
-        MS.1 MS.2 MSC.1 MSC.2 MSC.3 MSC.4
     }
-    set items [device_items $devices $order]
-    lappend items {res xrc 2 0.5 {cc n2 vss}}
-    lappend items {cap xcc 18 18 {x cc}}
+    set items [device_items $devices $order $passives]
     set result [draw_row $items {y x z vdda vss vbp vcp vbn vcn} 1.0 0]
     return $result
+}
+
+# BIAS GENERATOR
+# Drawn as its own block; ccl_lpf3 places it beside the core.
+proc draw_bias_gen {} {
+    cellname create bias_gen
+    load bias_gen
+    set devices {
+        {MN0  n 18  2   2 1 vbn   vbn   vss  vss}
+        {MN0C n 18  1   2 1 ibias ibias vbn  vss}
+        {MN1  n 18  2   2 1 n1    vbn   vss  vss}
+        {MN1C n 18  1   2 1 vcp   ibias n1   vss}
+        {MN2  n 2.2 2   1 1 vcn   vcn   vss  vss}
+        {MP1  p 46  2   4 1 vbp   vbp   vdda vdda}
+        {MP1C p 40  0.5 4 1 vcp   vcp   vbp  vdda}
+        {MP2  p 23  2   2 1 p2    vbp   vdda vdda}
+        {MP2C p 20  0.5 2 1 vcn   vcp   p2   vdda}
+    }
+    set order {MN0 MN1 MN0C MN1C MN2 MP1 MP2 MP1C MP2C}
+    set items [device_items $devices $order]
+    lappend items {cap xc1 20 20 {vbp vdda}}
+    lappend items {cap xc2 20 20 {vcp vdda}}
+    lappend items {cap xc3 20 20 {vbn vss}}
+    lappend items {cap xc4 20 20 {vcn vss}}
+    return [draw_row $items {ibias vdda vss vbp vcp vbn vcn} 1.0 0]
 }
 
 # BANKS
@@ -583,37 +624,39 @@ proc draw_core {} {
 
     # Floorplan
     # Risers from the blocks to the top channel share the gaps beside the
-    # conveyor columns; each gap is as wide as its risers need.
-    set riser_gap 0.8
+    # conveyor columns; each gap is as wide as its risers need. The conveyors
+    # face the middle, so n2 and the x nodes stay between the two columns.
+    set riser_gap 2.0
     set column_w [expr {max([lindex [cell_box ccii_pos] 2] - [lindex [cell_box ccii_pos] 0], \
         [lindex [cell_box ccii_neg] 2] - [lindex [cell_box ccii_neg] 0])}]
     set pos_h [expr {[lindex [cell_box ccii_pos] 3] - [lindex [cell_box ccii_pos] 1]}]
     set neg_h [expr {[lindex [cell_box ccii_neg] 3] - [lindex [cell_box ccii_neg] 1]}]
-    set res_h [expr {[lindex [cell_box ccl3_res] 3] - [lindex [cell_box ccl3_res] 1]}]
+    set bank2_h [expr {[lindex [cell_box cap_bank2] 3] - [lindex [cell_box cap_bank2] 1]}]
     set bank1_w [expr {[lindex [cell_box cap_bank1] 2] - [lindex [cell_box cap_bank1] 0]}]
     set bank2_w [expr {[lindex [cell_box cap_bank2] 2] - [lindex [cell_box cap_bank2] 0]}]
     set res_w [expr {[lindex [cell_box ccl3_res] 2] - [lindex [cell_box ccl3_res] 0]}]
     set middle_w [expr {max($bank2_w, $res_w)}]
-    set outer_gap [expr {25 * $riser_gap + 4.0}]
-    set inner_gap [expr {16 * $riser_gap + 4.0}]
+    set outer_gap [expr {7 * $riser_gap + 4.0}]
+    set left_gap [expr {34 * $riser_gap + 4.0}]
+    set right_gap [expr {20 * $riser_gap + 4.0}]
 
     set x_c1 0.0
     set x_left_column [expr {$bank1_w + $outer_gap}]
-    set x_middle [expr {$x_left_column + $column_w + $inner_gap}]
-    set x_right_column [expr {$x_middle + $middle_w + 4.0}]
+    set x_middle [expr {$x_left_column + $column_w + $left_gap}]
+    set x_right_column [expr {$x_middle + $middle_w + $right_gap}]
     set x_c3 [expr {$x_right_column + $column_w + $outer_gap}]
+    set pos_w [expr {[lindex [cell_box ccii_pos] 2] - [lindex [cell_box ccii_pos] 0]}]
+    set neg_w [expr {[lindex [cell_box ccii_neg] 2] - [lindex [cell_box ccii_neg] 0]}]
     set y_upper [expr {$neg_h + 4.0}]
 
     set blocks {}
     dict set blocks c1 [place_block cap_bank1 c1 [dict get $banks cap_bank1] $x_c1 0 0]
-    dict set blocks u4 [place_block ccii_neg u4 $neg $x_left_column 0 0]
-    dict set blocks u1 [place_block ccii_pos u1 $pos $x_left_column $y_upper 0]
-    dict set blocks rres [place_block ccl3_res rres $resistors $x_middle 0 0]
-    dict set blocks c2 [place_block cap_bank2 c2 [dict get $banks cap_bank2] $x_middle [expr {$res_h + 4.0}] 0]
-    dict set blocks u3 [place_block ccii_pos u3 $pos [expr {$x_right_column + $column_w - \
-        ([lindex [cell_box ccii_pos] 2] - [lindex [cell_box ccii_pos] 0])}] 0 1]
-    dict set blocks u2 [place_block ccii_neg u2 $neg [expr {$x_right_column + $column_w - \
-        ([lindex [cell_box ccii_neg] 2] - [lindex [cell_box ccii_neg] 0])}] $y_upper 1]
+    dict set blocks u4 [place_block ccii_neg u4 $neg [expr {$x_left_column + $column_w - $neg_w}] 0 1]
+    dict set blocks u1 [place_block ccii_pos u1 $pos [expr {$x_left_column + $column_w - $pos_w}] $y_upper 1]
+    dict set blocks c2 [place_block cap_bank2 c2 [dict get $banks cap_bank2] $x_middle 0 0]
+    dict set blocks rres [place_block ccl3_res rres $resistors $x_middle [expr {$bank2_h + 4.0}] 0]
+    dict set blocks u3 [place_block ccii_pos u3 $pos $x_right_column 0 0]
+    dict set blocks u2 [place_block ccii_neg u2 $neg $x_right_column $y_upper 0]
     dict set blocks c3 [place_block cap_bank3 c3 [dict get $banks cap_bank3] $x_c3 0 1]
     load ccl3_core
 
@@ -622,12 +665,12 @@ proc draw_core {} {
     set conveyor_nets {y x z vdda vss vbp vcp vbn vcn}
     set links {
         c1 {n1 trim0 trim1 trim2 vss} right
-        u1 {n1 x1 n2 vdda vss vbp vcp vbn vcn} left
-        u4 {n2 x4 n1 vdda vss vbp vcp vbn vcn} left
+        u1 {n1 x1 n2 vdda vss vbp vcp vbn vcn} right
+        u4 {n2 x4 n1 vdda vss vbp vcp vbn vcn} right
         rres {inp n1 x1 x2 x3 x4 out vcm vss} left
         c2 {n2 trim0 trim1 trim2 vss} left
-        u2 {out x2 n2 vdda vss vbp vcp vbn vcn} right
-        u3 {n2 x3 out vdda vss vbp vcp vbn vcn} right
+        u2 {out x2 n2 vdda vss vbp vcp vbn vcn} left
+        u3 {n2 x3 out vdda vss vbp vcp vbn vcn} left
         c3 {out trim0 trim1 trim2 vss} left
     }
 
@@ -647,6 +690,7 @@ proc draw_core {} {
     }
 
     set used {}
+    set reach {}
     foreach {name nets side} $links {
         lassign [dict get $blocks $name] ports left right
         set inner_nets [expr {[string match c* $name] ? $bank_nets : ([string match u* $name] ? $conveyor_nets : $nets)}]
@@ -663,6 +707,12 @@ proc draw_core {} {
                 hline metal4 $y_port $right $x_riser 0.4
             }
             set y_top [dict get $channel $net]
+            if {[dict exists $reach $net]} {
+                lassign [dict get $reach $net] lo hi
+                dict set reach $net [list [expr {min($lo, $x_riser)}] [expr {max($hi, $x_riser)}]]
+            } else {
+                dict set reach $net [list $x_riser $x_riser]
+            }
             stack $x_riser $y_port 3 4
             vline metal3 $x_riser [expr {$y_port - 0.2}] [expr {$y_top + 0.2}] 0.3
             stack $x_riser $y_top 3 4
@@ -670,12 +720,21 @@ proc draw_core {} {
     }
 
     # Top channel and core pins
+    # Each track runs between its outermost risers and on to the nearer core edge, where its pin is.
     dict for {net yt} $channel {
-        hline metal4 $yt -1.0 [expr {$x_high + 1.0}] 0.4
-        pin $net metal4 -0.8 $yt
+        lassign [dict get $reach $net] lo hi
+        if {$lo + $hi < $x_high} {
+            hline metal4 $yt -1.0 [expr {$hi + 0.2}] 0.4
+            pin $net metal4 -0.8 $yt
+        } else {
+            hline metal4 $yt [expr {$lo - 0.2}] [expr {$x_high + 1.0}] 0.4
+            pin $net metal4 [expr {$x_high + 0.8}] $yt
+        }
     }
 }
 
 draw_core
 write_part ccl3_core
+draw_bias_gen
+write_part bias_gen
 quit -noprompt
