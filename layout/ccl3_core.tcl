@@ -163,9 +163,10 @@ proc cap_item {name w l nets x y} {
     return [list $x2 [expr {$y_stack + 1.0}] $drops]
 }
 
-# Draws the items left to right from (x0, y0), then the channel; ports span the
-# whole width. Returns a dict of port name to track height.
-proc draw_row {items ports x0 y0 {span {}}} {
+# Draws the items left to right from (x0, y0), then the channel. Tracks named
+# in reach run left to the x given there. Returns a dict of port name to track
+# height, the row's ends and the height above the channel.
+proc draw_row {items ports x0 y0 {span {}} {reach {}} {labels 1}} {
     global gap pitch_track
     set x $x0
     set top $y0
@@ -222,6 +223,9 @@ proc draw_row {items ports x0 y0 {span {}}} {
             set lo $x_start
             set hi [expr {max($hi, $x_start + 1.0)}]
         }
+        if {[dict exists $reach $net]} {
+            set lo [expr {min($lo, [dict get $reach $net] - 0.2)}]
+        }
         hline metal4 $yt $lo $hi 0.4
     }
     foreach drop $drops {
@@ -230,12 +234,100 @@ proc draw_row {items ports x0 y0 {span {}}} {
         vline metal3 $xd [expr {$yd - 0.2}] [expr {$yt + 0.2}] 0.3
         stack $xd $yt 3 4
     }
-    foreach net $ports {
-        pin $net metal4 [expr {$x_start + 0.2}] [dict get $tracks $net]
+    if {$labels} {
+        foreach net $ports {
+            pin $net metal4 [expr {$x_start + 0.2}] [dict get $tracks $net]
+        }
     }
     global row_drops
     set row_drops $drops
     return [list $tracks $x_start $x_end $y_track]
+}
+
+# FOLDED ROWS
+# Items are split into rows at each "break", drawn from the bottom up. A net
+# in more than one row is joined by a Metal3 riser left of the rows; a port
+# leaves from the highest row that uses it, at the left edge.
+proc draw_rows {items ports x0} {
+    global pitch_track
+    set riser_gap 2.0
+    set rows {}
+    set row {}
+    foreach item $items {
+        if {$item eq "break"} {
+            lappend rows $row
+            set row {}
+        } else {
+            lappend row $item
+        }
+    }
+    lappend rows $row
+
+    # Nets of each row
+    set row_nets {}
+    set count {}
+    foreach row $rows {
+        set nets {}
+        foreach item $row {
+            foreach net [lindex $item end] {
+                if {$net ni $nets} { lappend nets $net }
+            }
+        }
+        lappend row_nets $nets
+        foreach net $nets { dict incr count $net }
+    }
+    set x_riser {}
+    set k 0
+    dict for {net n} $count {
+        if {$n > 1} { dict set x_riser $net [expr {$x0 - 1.0 - [incr k] * $riser_gap}] }
+    }
+    set x_left [expr {$x0 - 1.0 - ($k + 1) * $riser_gap}]
+    set port_row {}
+    set unused {}
+    foreach net $ports {
+        set r [llength $rows]
+        while {[incr r -1] >= 0} {
+            if {$net in [lindex $row_nets $r]} { break }
+        }
+        if {$r < 0} {
+            set r [expr {[llength $rows] - 1}]
+            lappend unused $net
+        }
+        dict set port_row $net $r
+    }
+
+    # Rows and their channels
+    set y 0.0
+    set x_end $x0
+    set heights {}
+    set port_tracks {}
+    set last [expr {[llength $rows] - 1}]
+    for {set r 0} {$r <= $last} {incr r} {
+        set reach {}
+        foreach net [concat [lindex $row_nets $r] [expr {$r == $last ? $unused : {}}]] {
+            if {[dict exists $x_riser $net]} { dict set reach $net [dict get $x_riser $net] }
+            if {[dict exists $port_row $net] && [dict get $port_row $net] == $r} { dict set reach $net $x_left }
+        }
+        set extra [expr {$r == $last ? $unused : {}}]
+        lassign [draw_row [lindex $rows $r] $extra $x0 $y {} $reach 0] tracks - row_end y_next
+        dict for {net yt} $tracks {
+            dict lappend heights $net $yt
+            if {[dict exists $port_row $net] && [dict get $port_row $net] == $r} { dict set port_tracks $net $yt }
+        }
+        set x_end [expr {max($x_end, $row_end)}]
+        set y [expr {$y_next + 2.0}]
+    }
+
+    # Risers between rows
+    dict for {net xr} $x_riser {
+        set ys [dict get $heights $net]
+        vline metal3 $xr [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}] 0.3
+        foreach yt $ys { stack $xr $yt 3 4 }
+    }
+    foreach net $ports {
+        pin $net metal4 [expr {$x_left + 0.2}] [dict get $port_tracks $net]
+    }
+    return [list $port_tracks $x_left $x_end $y]
 }
 
 # Expands a device table and a placement order into row items; passives
@@ -248,6 +340,10 @@ proc device_items {devices order {passives {}}} {
     set items {}
     set count 0
     foreach entry $order {
+        if {$entry eq "|"} {
+            lappend items break
+            continue
+        }
         if {[dict exists $passives $entry]} {
             lappend items [dict get $passives $entry]
             continue
@@ -293,7 +389,7 @@ proc draw_bank {cell unit base pattern switches order} {
     # Switches and channel
     # The switch row is drawn once in a scratch cell and then shifted until no
     # drop lands under a bottom plate line.
-    set keep_out [list [expr {$base_x + ($base_w + 1.2) / 2.0}] 1.5 [expr {$base_x + 2.0}] 0.8]
+    set keep_out [list [expr {$base_x + 2.0}] 0.8]
     for {set c 0} {$c < $cols} {incr c} {
         set column_nets vss
         if {$c > 0 && $c < $cols - 1} {
@@ -309,7 +405,7 @@ proc draw_bank {cell unit base pattern switches order} {
     set items [device_items $switches $order]
     cellname create ${cell}_trial
     load ${cell}_trial
-    draw_row $items {top trim0 trim1 trim2 vss} 0 0
+    draw_row $items {trim0 trim1 trim2 vss} 0 0
     set shift 2.0
     while {$shift < 150.0} {
         set clear 1
@@ -323,7 +419,7 @@ proc draw_bank {cell unit base pattern switches order} {
     }
     load $cell
     cellname delete ${cell}_trial
-    lassign [draw_row $items {top trim0 trim1 trim2 vss} $shift 0 [list -1.0 $width]] tracks x_start x_end y_end
+    lassign [draw_row $items {trim0 trim1 trim2 vss} $shift 0 [list -1.0 $width]] tracks x_start x_end y_end
     set y_array [expr {$y_end + 4.0}]
 
     # Unit array
@@ -339,6 +435,7 @@ proc draw_bank {cell unit base pattern switches order} {
             set x [expr {$c * $step_x}]
             set y [expr {$y_array + $r * $step_y}]
             lassign [place cap_cmim c_${r}_$c $x $y w $unit_w l $unit_l] x1 y1 x2 y2
+            set y_cap_top $y2
             set cx [expr {($x1 + $x2) / 2.0}]
             set cy [expr {($y1 + $y2) / 2.0}]
             set tx [expr {$cx + [dict get $offsets $net]}]
@@ -380,9 +477,12 @@ proc draw_bank {cell unit base pattern switches order} {
         set y_low [expr {min($y_low, $y_bar)}]
         set y_high [expr {max($y_high, $y_bar)}]
     }
-    set y_top [dict get $tracks top]
-    vline metal7 $bx [expr {$y_top - 1.5}] [expr {$y_high + 1.5}] 3.0
+    # The top plate leaves above the array, close to the core's channel
+    set y_top [expr {$y_cap_top + 2.5}]
+    vline metal7 $bx [expr {$y_low - 1.5}] [expr {$y_top + 1.5}] 3.0
     stack $bx $y_top 4 7
+    hline metal4 $y_top $x_start $x_end 0.4
+    dict set tracks top $y_top
 
     # Bottom plate lines down to the channel
     foreach drop $row_drops {
@@ -390,7 +490,6 @@ proc draw_bank {cell unit base pattern switches order} {
         dict for {key ty} $lines {
             if {abs([lindex $key 0] - $xd) < 0.65} { error "$cell: line at $key meets a drop at $xd" }
         }
-        if {abs($bx - $xd) < 1.5} { error "$cell: top stack meets a drop at $xd" }
     }
     dict for {key ty} $lines {
         lassign $key tx net
@@ -452,19 +551,21 @@ proc draw_ccii_pos {} {
         XCC {cap xcc 18 18 {x cc}}
         XRC {res xrc 2 0.5 {cc n2 vss}}
     }
-    # Devices on x, y and z come first, next to the ports
+    # Rows from the bottom; the devices on x, y and z share the top row
     set order {
+        dummy:MO MO.1 MZ.1 MZ.2 MO.2 MO.3 MZ.3 MZ.4 MO.4 dummy:MO
+        ML1 MLC1 ML2 MLC2 XRC
+        |
+        MT.1 MT.2
+        dummy:MPX MPX.1 MPZ.1 MPZ.2 MPX.2 MPX.3 MPZ.3 MPZ.4 MPX.4 dummy:MPX
+        |
         MPXC.1 MPZC.1 MPZC.2 MPXC.2
         dummy:M1 M1.1 M2.1 M2.2 M1.2 dummy:M1
         dummy:MOC MOC.1 MZC.1 MZC.2 MOC.2 MOC.3 MZC.3 MZC.4 MOC.4 dummy:MOC
-        XCC XRC
-        MT.1 MT.2
-        dummy:MPX MPX.1 MPZ.1 MPZ.2 MPX.2 MPX.3 MPZ.3 MPZ.4 MPX.4 dummy:MPX
-        ML1 MLC1 ML2 MLC2
-        dummy:MO MO.1 MZ.1 MZ.2 MO.2 MO.3 MZ.3 MZ.4 MO.4 dummy:MO
+        XCC
     }
     set items [device_items $devices $order $passives]
-    set result [draw_row $items {y x z vdda vss vbp vcp vbn vcn} 1.0 0]
+    set result [draw_rows $items {y x z vdda vss vbp vcp vbn vcn} 1.0]
     return $result
 }
 
@@ -500,22 +601,24 @@ proc draw_ccii_neg {} {
         XRC {res xrc 2 0.5 {cc n2 vss}}
     }
     set order {
+        dummy:MO MO.1 MZ.1 MZ.2 MO.2 MO.3 MZ.3 MZ.4 MO.4 dummy:MO
+        ML1 MLC1 ML2 MLC2 MSB MSBC XRC
+        MS.1 MS.2
+        |
+        MT.1 MT.2
+        MPX.1 MPX.2 MPX.3 MPX.4
+        dummy:MPD MPD.1 MPO.1 MPO.2 MPD.2 dummy:MPD
+        MPB
+        |
         MPXC.1 MPXC.2
         dummy:M1 M1.1 M2.1 M2.2 M1.2 dummy:M1
         MSC.1 MSC.2 MSC.3 MSC.4
         MPDC.1 MPOC.1 MPOC.2 MPDC.2
         dummy:MOC MOC.1 MZC.1 MZC.2 MOC.2 MOC.3 MZC.3 MZC.4 MOC.4 dummy:MOC
-        XCC XRC
-        MS.1 MS.2
-        MT.1 MT.2
-        MPX.1 MPX.2 MPX.3 MPX.4
-        dummy:MPD MPD.1 MPO.1 MPO.2 MPD.2 dummy:MPD
-        MPB
-        ML1 MLC1 ML2 MLC2 MSB MSBC
-        dummy:MO MO.1 MZ.1 MZ.2 MO.2 MO.3 MZ.3 MZ.4 MO.4 dummy:MO
+        XCC
     }
     set items [device_items $devices $order $passives]
-    set result [draw_row $items {y x z vdda vss vbp vcp vbn vcn} 1.0 0]
+    set result [draw_rows $items {y x z vdda vss vbp vcp vbn vcn} 1.0]
     return $result
 }
 
