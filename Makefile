@@ -9,7 +9,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 .PHONY: all netlists logic sim test clean layout picture
 .DELETE_ON_ERROR:
 
-all: netlists logic sim
+all: netlists logic layout sim
 
 # LEAF NETLISTS
 netlists: $(NETLISTS)
@@ -53,12 +53,13 @@ doc/ccl3_core_layout.png: build/layout/ccl3_core.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
 
 # TYPICAL-CORNER SIMULATION
-sim: netlists logic
+# The benches simulate the extracted core, so the layout comes first
+sim: netlists logic layout
 	signoff sim $(CONFIG) func --corner typical
 
 # TESTS AND SIGN-OFF
 # Every configuration in signoff/ is run whole; only SIGNOFF PASS is signed off
-test: netlists logic
+test: netlists logic layout
 	tclsh tests/run.tcl
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    echo "signoff run $$config"; \

@@ -246,7 +246,7 @@ proc draw_row {items ports x0 y0 {span {}} {reach {}} {labels 1}} {
 
 # FOLDED ROWS
 # Items are split into rows at each "break", drawn from the bottom up. A net
-# in more than one row is joined by a Metal3 riser left of the rows; a port
+# in more than one row is joined by a Metal3 riser right of the rows; a port
 # leaves from the highest row that uses it, at the left edge.
 proc draw_rows {items ports x0} {
     global pitch_track
@@ -276,12 +276,7 @@ proc draw_rows {items ports x0} {
         lappend row_nets $nets
         foreach net $nets { dict incr count $net }
     }
-    set x_riser {}
-    set k 0
-    dict for {net n} $count {
-        if {$n > 1} { dict set x_riser $net [expr {$x0 - 1.0 - [incr k] * $riser_gap}] }
-    }
-    set x_left [expr {$x0 - 1.0 - ($k + 1) * $riser_gap}]
+    set x_left [expr {$x0 - 1.0}]
     set port_row {}
     set unused {}
     foreach net $ports {
@@ -297,15 +292,16 @@ proc draw_rows {items ports x0} {
     }
 
     # Rows and their channels
+    global row_drops
     set y 0.0
     set x_end $x0
     set heights {}
+    set ends {}
     set port_tracks {}
     set last [expr {[llength $rows] - 1}]
     for {set r 0} {$r <= $last} {incr r} {
         set reach {}
         foreach net [concat [lindex $row_nets $r] [expr {$r == $last ? $unused : {}}]] {
-            if {[dict exists $x_riser $net]} { dict set reach $net [dict get $x_riser $net] }
             if {[dict exists $port_row $net] && [dict get $port_row $net] == $r} { dict set reach $net $x_left }
         }
         set extra [expr {$r == $last ? $unused : {}}]
@@ -313,17 +309,29 @@ proc draw_rows {items ports x0} {
         dict for {net yt} $tracks {
             dict lappend heights $net $yt
             if {[dict exists $port_row $net] && [dict get $port_row $net] == $r} { dict set port_tracks $net $yt }
+            set end $x0
+            foreach drop $row_drops {
+                if {[lindex $drop 0] eq $net} { set end [expr {max($end, [lindex $drop 1])}] }
+            }
+            dict lappend ends $net $end
         }
         set x_end [expr {max($x_end, $row_end)}]
         set y [expr {$y_next + 2.0}]
     }
 
     # Risers between rows
-    dict for {net xr} $x_riser {
+    set k 0
+    dict for {net n} $count {
+        if {$n < 2} { continue }
+        set xr [expr {$x_end + [incr k] * $riser_gap}]
         set ys [dict get $heights $net]
         vline metal3 $xr [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}] 0.3
-        foreach yt $ys { stack $xr $yt 3 4 }
+        foreach yt $ys end [dict get $ends $net] {
+            hline metal4 $yt [expr {$end - 0.2}] [expr {$xr + 0.2}] 0.4
+            stack $xr $yt 3 4
+        }
     }
+    set x_end [expr {$x_end + ($k + 1) * $riser_gap}]
     foreach net $ports {
         pin $net metal4 [expr {$x_left + 0.2}] [dict get $port_tracks $net]
     }
@@ -477,11 +485,11 @@ proc draw_bank {cell unit base pattern switches order} {
         set y_low [expr {min($y_low, $y_bar)}]
         set y_high [expr {max($y_high, $y_bar)}]
     }
-    # The top plate leaves above the array, close to the core's channel
+    # The top plate leaves above the array on the base capacitor's side, close to the core's channel
     set y_top [expr {$y_cap_top + 2.5}]
     vline metal7 $bx [expr {$y_low - 1.5}] [expr {$y_top + 1.5}] 3.0
     stack $bx $y_top 4 7
-    hline metal4 $y_top $x_start $x_end 0.4
+    hline metal4 $y_top [expr {$bx - 1.0}] $x_end 0.4
     dict set tracks top $y_top
 
     # Bottom plate lines down to the channel
@@ -740,8 +748,8 @@ proc draw_core {} {
     set res_w [expr {[lindex [cell_box ccl3_res] 2] - [lindex [cell_box ccl3_res] 0]}]
     set middle_w [expr {max($bank2_w, $res_w)}]
     set outer_gap [expr {7 * $riser_gap + 4.0}]
-    set left_gap [expr {34 * $riser_gap + 4.0}]
-    set right_gap [expr {20 * $riser_gap + 4.0}]
+    set left_gap [expr {29 * $riser_gap + 4.0}]
+    set right_gap [expr {26 * $riser_gap + 4.0}]
 
     set x_c1 0.0
     set x_left_column [expr {$bank1_w + $outer_gap}]
@@ -771,7 +779,7 @@ proc draw_core {} {
         u1 {n1 x1 n2 vdda vss vbp vcp vbn vcn} right
         u4 {n2 x4 n1 vdda vss vbp vcp vbn vcn} right
         rres {inp n1 x1 x2 x3 x4 out vcm vss} left
-        c2 {n2 trim0 trim1 trim2 vss} left
+        c2 {n2 trim0 trim1 trim2 vss} right
         u2 {out x2 n2 vdda vss vbp vcp vbn vcn} left
         u3 {n2 x3 out vdda vss vbp vcp vbn vcn} left
         c3 {out trim0 trim1 trim2 vss} left
