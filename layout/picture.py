@@ -7,7 +7,6 @@ import klayout.lay as lay
 gds, png = sys.argv[1], sys.argv[2]
 
 # LAYERS SHOWN
-# GDS layer, datatype, fill colour, name; later entries are drawn on top
 layers = [
     (1, 0, 0x30a030, "Activ"),
     (31, 0, 0xc8b400, "NWell"),
@@ -41,8 +40,9 @@ for layer, datatype, colour, name in layers:
 
 view.zoom_fit()
 
-# The view's aspect follows the layout, so the width stays near 1200 px
+# IMAGE
+# 1200 px wide at the layout's aspect
 box = view.active_cellview().cell.dbbox()
 width = 1200
 height = max(200, int(width * box.height() / box.width()))
-view.save_image_with_options(png, width, height, 0, 0, 0, db.DBox(), True)
+view.save_image_with_options(png, width, height, 1, 1, 0, db.DBox(), False)
