@@ -47,6 +47,7 @@ out is (V1 - V3)/(s C2 Ra Rb), which is the inductor L2 = C2 Ra Rb.
 | cap_bank1, cap_bank2, cap_bank3 | xschem leaves | xschem/cap_bank1.sch to cap_bank3.sch |
 | tgate, lvl_shift | xschem leaves | xschem/tgate.sch, xschem/lvl_shift.sch |
 | ccl3_core, test_mux, ccl_lpf3 | SPICE | spice/ |
+| ccl3_core, bias_gen | drawn from the kit's Magic generators | layout/ccl3_core.tcl |
 | tm_seq | SystemVerilog, synthesised to sg13g2_stdcell | rtl/tm_seq.sv, flow/synth.tcl |
 
 The ladder capacitors are 1.153 times the lossless values, so Cn is 3.06, 6.12 and 3.06 pF in place of
@@ -55,6 +56,43 @@ The ladder capacitors are 1.153 times the lossless values, so Cn is 3.06, 6.12 a
 and the 1 pF next stage included. The trim search runs at 27 C and 3.3 V for the run's process corner and
 takes the code nearest 59.56 MHz, which puts the 0 C and 105 C ends of the typical corner symmetrically
 about 60 MHz.
+
+## Layout
+
+ccl3_core and bias_gen are drawn by one Magic Tcl script, layout/ccl3_core.tcl, which places the kit's
+device generators and types every strap. `make layout` writes build/layout/ccl3_core.gds and
+build/layout/bias_gen.gds and adds EXTBlock over each rppd. From left to right the core holds the C1 bank,
+u1 over u4, the C2 bank under the resistor row, u2 over u3, and the C3 bank. Each conveyor is folded into
+three rows, with the devices on x, y and z in the top row next to its ports, and both conveyor columns face
+the C2 bank so that n2 and the x nodes stay short. The device sizes of each leaf sit in one table in the
+script (draw_ccii_pos, draw_ccii_neg, draw_bias_gen).
+
+![ccl3_core layout](doc/ccl3_core_layout.png)
+
+signoff/ccl3_core.toml checks both blocks (DRC, LVS, capacitance extraction, the flat loss through the
+extracted core, and the planted C2 fault). Every bench of signoff/lpf3.toml simulates both blocks from
+their extracted layouts. The figures below are from commit 8c3ff7c.
+
+| figure | value |
+|---|---|
+| core size | 1167 x 309 um (bias_gen 189 x 42 um) |
+| kit DRC (`run_drc.py --mp=1 --density_thr=1 --no_density`) | 0 errors on both blocks |
+| extracted wiring on n1, n2, out, to ground and to other nets | 211, 339, 216 fF |
+| extracted wiring on x1 to x4 | 129 to 158 fF |
+
+The wiring is several times the 40, 60 and 15 fF that the schematic estimated, so the corner at code 3
+and typical falls from 61.14 MHz (schematic) to 57.27 MHz. The trim search still picks the same codes
+at typical and slow, and one code lower at fast:
+
+| corner | code | corner at 27 C, 3.3 V | corner over 0 to 105 C and 3.0 to 3.6 V |
+|---|---|---|---|
+| typical | 3 | 57.27 MHz | 56.46 to 59.13 MHz |
+| slow | 1 | 57.60 MHz | 56.63 to 59.74 MHz |
+| fast | 5 | 60.63 MHz | 59.83 to 62.36 MHz |
+
+These come from `signoff sim signoff/lpf3.toml trim --corner CORNER`. Leaving one trim1 unit out of the
+drawn C2 bank (tests/faults/ccl3_core_c2_unit_missing.patch) fails LVS and moves the extracted corner at
+code 3 and typical from 57.48 to 59.41 MHz in benches/core.sp.
 
 ## Results
 
@@ -118,7 +156,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN 
 that failed is on the pending list (signoff/pending).
 
 ```
-make        # leaf netlists, the synthesised sequencer, and the func bench at the typical corner
+make        # leaf netlists, the synthesised sequencer, the layout, and the func bench at the typical corner
 make test   # measurement tests, then signoff run on every configuration in signoff/
 ```
 
