@@ -249,7 +249,6 @@ proc draw_row {items ports x0 y0 {span {}} {reach {}} {labels 1}} {
 # in more than one row is joined by a Metal3 riser right of the rows; a port
 # leaves from the highest row that uses it, at the left edge.
 proc draw_rows {items ports x0} {
-    global pitch_track
     set riser_gap 2.0
     set rows {}
     set row {}
@@ -300,11 +299,11 @@ proc draw_rows {items ports x0} {
     set port_tracks {}
     set last [expr {[llength $rows] - 1}]
     for {set r 0} {$r <= $last} {incr r} {
+        set extra [expr {$r == $last ? $unused : {}}]
         set reach {}
-        foreach net [concat [lindex $row_nets $r] [expr {$r == $last ? $unused : {}}]] {
+        foreach net [concat [lindex $row_nets $r] $extra] {
             if {[dict exists $port_row $net] && [dict get $port_row $net] == $r} { dict set reach $net $x_left }
         }
-        set extra [expr {$r == $last ? $unused : {}}]
         lassign [draw_row [lindex $rows $r] $extra $x0 $y {} $reach 0] tracks - row_end y_next
         dict for {net yt} $tracks {
             dict lappend heights $net $yt
@@ -631,7 +630,6 @@ proc draw_ccii_neg {} {
 }
 
 # BIAS GENERATOR
-# Drawn as its own block; ccl_lpf3 places it beside the core.
 proc draw_bias_gen {} {
     cellname create bias_gen
     load bias_gen
