@@ -790,13 +790,17 @@ proc draw_core {} {
         set x_high [expr {max($x_high, [lindex $block 3])}]
         set y_high [expr {max($y_high, [lindex $block 4])}]
     }
-    set core_nets {inp out vcm trim0 trim1 trim2 vbp vcp vbn vcn n1 n2 x1 x2 x3 x4 vdda vss}
+    set core_nets {inp out vcm trim0 trim1 trim2 vbp vcp vbn vcn n1 n2 x1 x2 x3 x4}
     set y_channel [expr {$y_high + 3.0}]
     set channel {}
     foreach net $core_nets {
         dict set channel $net $y_channel
         set y_channel [expr {$y_channel + $pitch_track}]
     }
+    # Supplies take the last two tracks, each under a TopMetal1 strap
+    set supplies {vdda vss}
+    dict set channel vdda [expr {$y_channel + 4.0}]
+    dict set channel vss [expr {$y_channel + 14.0}]
 
     set used {}
     set reach {}
@@ -808,12 +812,14 @@ proc draw_core {} {
             set y_port [dict get $ports $inner]
             dict incr used $slot_key
             set n [dict get $used $slot_key]
+            set wide [expr {$net in $supplies}]
+            set width [expr {$wide ? 1.2 : 0.4}]
             if {$side eq "left"} {
                 set x_riser [expr {$left - 1.0 - $n * $riser_gap}]
-                hline metal4 $y_port $x_riser $left 0.4
+                hline metal4 $y_port $x_riser $left $width
             } else {
                 set x_riser [expr {$right + 1.0 + $n * $riser_gap}]
-                hline metal4 $y_port $right $x_riser 0.4
+                hline metal4 $y_port $right $x_riser $width
             }
             set y_top [dict get $channel $net]
             if {[dict exists $reach $net]} {
@@ -823,8 +829,16 @@ proc draw_core {} {
                 dict set reach $net [list $x_riser $x_riser]
             }
             stack $x_riser $y_port 3 4
-            vline metal3 $x_riser [expr {$y_port - 0.2}] [expr {$y_top + 0.2}] 0.3
+            vline metal3 $x_riser [expr {$y_port - 0.2}] [expr {$y_top + 0.2}] [expr {$wide ? 1.2 : 0.3}]
             stack $x_riser $y_top 3 4
+            if {$wide} {
+                # Magic turns a wide cut into an array of vias
+                foreach y_end [list $y_port $y_top] {
+                    square metal4 $x_riser $y_end 1.2
+                    square via3 $x_riser $y_end 0.8
+                }
+                stack $x_riser $y_top 4 6
+            }
         }
     }
 
@@ -838,6 +852,16 @@ proc draw_core {} {
         } else {
             hline metal4 $yt [expr {$lo - 0.2}] [expr {$x_high + 1.0}] 0.4
             pin $net metal4 [expr {$x_high + 0.8}] $yt
+        }
+    }
+
+    # Supply straps
+    foreach net $supplies {
+        set yt [dict get $channel $net]
+        hline metal6 $yt -1.0 [expr {$x_high + 1.0}] 8.0
+        hline metal4 $yt -1.0 [expr {$x_high + 1.0}] 0.4
+        for {set x 1.0} {$x < $x_high} {set x [expr {$x + 20.0}]} {
+            stack $x $yt 4 6
         }
     }
 }
