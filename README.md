@@ -64,35 +64,38 @@ device generators and types every strap. `make layout` writes build/layout/ccl3_
 build/layout/bias_gen.gds and adds EXTBlock over each rppd. From left to right the core holds the C1 bank,
 u1 over u4, the C2 bank under the resistor row, u2 over u3, and the C3 bank. Each conveyor is folded into
 three rows, with the devices on x, y and z in the top row next to its ports, and both conveyor columns face
-the C2 bank so that n2 and the x nodes stay short. The device sizes of each leaf sit in one table in the
-script (draw_ccii_pos, draw_ccii_neg, draw_bias_gen).
+the C2 bank so that n2 and the x nodes stay short. Ladder nodes and the other signals run on Metal3
+risers and Metal4 tracks in a channel above the blocks. vdda and vss leave each block on 1.2 um risers
+and run under TopMetal1 straps along the top edge, but inside the blocks they stay on 0.4 um Metal4. The
+device sizes of each leaf sit in one table in the script (draw_ccii_pos, draw_ccii_neg, draw_bias_gen).
 
 ![ccl3_core layout](doc/ccl3_core_layout.png)
 
 signoff/ccl3_core.toml checks both blocks (DRC, LVS, capacitance extraction, the flat loss through the
 extracted core, and the planted C2 fault). Every bench of signoff/lpf3.toml simulates both blocks from
-their extracted layouts. The figures below are from commit 8c3ff7c.
+their extracted layouts. The figures below are from commit 5f5e09b.
 
 | figure | value |
 |---|---|
-| core size | 1167 x 309 um (bias_gen 189 x 42 um) |
+| core size | 1167 x 325 um (bias_gen 189 x 42 um) |
 | kit DRC (`run_drc.py --mp=1 --density_thr=1 --no_density`) | 0 errors on both blocks |
-| extracted wiring on n1, n2, out, to ground and to other nets | 211, 339, 216 fF |
-| extracted wiring on x1 to x4 | 129 to 158 fF |
+| extracted wiring on n1, n2, out, to ground and to other nets | 213, 342, 218 fF |
+| extracted wiring on x1 to x4 | 129 to 162 fF |
 
 The wiring is several times the 40, 60 and 15 fF that the schematic estimated, so the corner at code 3
-and typical falls from 61.14 MHz (schematic) to 57.27 MHz. The trim search still picks the same codes
+and typical falls from 61.14 MHz (schematic) to 57.20 MHz. The trim search still picks the same codes
 at typical and slow, and one code lower at fast:
 
 | corner | code | corner at 27 C, 3.3 V | corner over 0 to 105 C and 3.0 to 3.6 V |
 |---|---|---|---|
-| typical | 3 | 57.27 MHz | 56.46 to 59.13 MHz |
-| slow | 1 | 57.60 MHz | 56.63 to 59.74 MHz |
-| fast | 5 | 60.63 MHz | 59.83 to 62.36 MHz |
+| typical | 3 | 57.20 MHz | 56.39 to 59.08 MHz |
+| slow | 1 | 57.52 MHz | 56.54 to 59.68 MHz |
+| fast | 5 | 60.57 MHz | 59.76 to 62.32 MHz |
 
-These come from `signoff sim signoff/lpf3.toml trim --corner CORNER`. Leaving one trim1 unit out of the
+These come from `signoff sim signoff/lpf3.toml trim --corner CORNER`. Every value meets f3db_trim; the
+6 % stretch row is missed by 0.01 MHz at typical, 0 C and 3.6 V. Leaving one trim1 unit out of the
 drawn C2 bank (tests/faults/ccl3_core_c2_unit_missing.patch) fails LVS and moves the extracted corner at
-code 3 and typical from 57.48 to 59.41 MHz in benches/core.sp.
+code 3 and typical from 57.41 to 59.34 MHz in benches/core.sp.
 
 ## Results
 
