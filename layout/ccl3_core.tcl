@@ -538,30 +538,34 @@ proc draw_ccii_pos {} {
     cellname create ccii_pos
     load ccii_pos
     set devices {
-        {MT   p 138  2    12 2 cs  vbp vdda vdda}
-        {M1   p 125  0.5  10 2 d2  x   cs   cs}
-        {M2   p 125  0.5  10 2 a   y   cs   cs}
-        {ML1  n 12   0.45 2  1 n1  d2  vss  vss}
-        {MLC1 n 10   0.45 2  1 d2  vcn n1   vss}
-        {ML2  n 12   0.45 2  1 n2  d2  vss  vss}
-        {MLC2 n 10   0.45 2  1 a   vcn n2   vss}
-        {MO   n 100  0.45 20 4 o1  a   vss  vss}
-        {MOC  n 100  0.45 20 4 x   vcn o1   vss}
-        {MPX  p 276  2    24 4 px  vbp vdda vdda}
+        {MT   p 276  2    24 2 cs  vbp vdda vdda}
+        {M1   p 60   0.45 6  2 d2  x   cs   cs}
+        {M2   p 60   0.45 6  2 a   y   cs   cs}
+        {ML1  n 20   0.7  2  1 n1  d2  vss  vss}
+        {MLC1 n 40   0.45 4  1 d2  vcn n1   vss}
+        {ML2  n 20   0.7  2  1 n2  d2  vss  vss}
+        {MLC2 n 40   0.45 4  1 a   vcn n2   vss}
+        {MO   n 80   0.45 16 4 o1  a   so   vss}
+        {MOC  n 80   0.45 16 4 x   vcn o1   vss}
+        {MPX  p 322  2    28 4 px  vbp vdda vdda}
         {MPXC p 48   0.5  4  2 x   vcp px   vdda}
-        {MZ   n 100  0.45 20 4 z1  a   vss  vss}
-        {MZC  n 100  0.45 20 4 z   vcn z1   vss}
-        {MPZ  p 276  2    24 4 pz  vbp vdda vdda}
+        {MZ   n 80   0.45 16 4 z1  a   sz   vss}
+        {MZC  n 80   0.45 16 4 z   vcn z1   vss}
+        {MPZ  p 322  2    28 4 pz  vbp vdda vdda}
         {MPZC p 48   0.5  4  2 z   vcp pz   vdda}
     }
     set passives {
-        XCC {cap xcc 18 18 {x cc}}
+        XCC {cap xcc 16 16 {x cc}}
+        XCX {cap xcx 3 3 {x vss}}
+        XCF {cap xcf 3 3 {y z1}}
         XRC {res xrc 2 0.5 {cc n2 vss}}
+        XRDO {res xrdo 4 3 {so vss vss}}
+        XRDZ {res xrdz 4 3 {sz vss vss}}
     }
     # Rows from the bottom; the devices on x, y and z share the top row
     set order {
         dummy:MO MO.1 MZ.1 MZ.2 MO.2 MO.3 MZ.3 MZ.4 MO.4 dummy:MO
-        ML1 MLC1 ML2 MLC2 XRC
+        XRDO XRDZ ML1 MLC1 ML2 MLC2 XRC
         |
         MT.1 MT.2
         dummy:MPX MPX.1 MPZ.1 MPZ.2 MPX.2 MPX.3 MPZ.3 MPZ.4 MPX.4 dummy:MPX
@@ -569,7 +573,7 @@ proc draw_ccii_pos {} {
         MPXC.1 MPZC.1 MPZC.2 MPXC.2
         dummy:M1 M1.1 M2.1 M2.2 M1.2 dummy:M1
         dummy:MOC MOC.1 MZC.1 MZC.2 MOC.2 MOC.3 MZC.3 MZC.4 MOC.4 dummy:MOC
-        XCC
+        XCC XCX XCF
     }
     set items [device_items $devices $order $passives]
     set result [draw_rows $items {y x z vdda vss vbp vcp vbn vcn} 1.0]
@@ -580,49 +584,54 @@ proc draw_ccii_neg {} {
     cellname create ccii_neg
     load ccii_neg
     set devices {
-        {MT   p 138   2    12 2 cs   vbp  vdda vdda}
-        {M1   p 125   0.5  10 2 d2   x    cs   cs}
-        {M2   p 125   0.5  10 2 a    y    cs   cs}
-        {ML1  n 12    0.45 2  1 n1   d2   vss  vss}
-        {MLC1 n 10    0.45 2  1 d2   vcn  n1   vss}
-        {ML2  n 12    0.45 2  1 n2   d2   vss  vss}
-        {MLC2 n 10    0.45 2  1 a    vcn  n2   vss}
-        {MO   n 100   0.45 20 4 o1   a    vss  vss}
-        {MOC  n 100   0.45 20 4 x    vcn  o1   vss}
-        {MPX  p 276   2    24 4 px   vbp  vdda vdda}
+        {MT   p 276   2    24 2 cs   vbp  vdda vdda}
+        {M1   p 60    0.45 6  2 d2   x    cs   cs}
+        {M2   p 60    0.45 6  2 a    y    cs   cs}
+        {ML1  n 20    0.7  2  1 n1   d2   vss  vss}
+        {MLC1 n 40    0.45 4  1 d2   vcn  n1   vss}
+        {ML2  n 20    0.7  2  1 n2   d2   vss  vss}
+        {MLC2 n 40    0.45 4  1 a    vcn  n2   vss}
+        {MO   n 80    0.45 16 4 o1   a    so   vss}
+        {MOC  n 80    0.45 16 4 x    vcn  o1   vss}
+        {MPX  p 299   2    26 2 px   vbp  vdda vdda}
         {MPXC p 48    0.5  4  2 x    vcp  px   vdda}
-        {MZ   n 100   0.45 20 4 z1   a    vss  vss}
-        {MZC  n 100   0.45 20 4 pd   vcn  z1   vss}
-        {MPD  p 22.5  0.45 2  2 p1   pd   vdda vdda}
-        {MPDC p 34    0.45 4  2 pd   vcpl p1   vdda}
-        {MPO  p 22.34 0.45 2  2 p2   pd   vdda vdda}
-        {MPOC p 34    0.45 4  2 z    vcpl p2   vdda}
+        {MZ   n 80    0.45 16 4 z1   a    sz   vss}
+        {MZC  n 80    0.45 16 4 pd   vcn  z1   vss}
+        {MPD  p 12    0.45 2  2 p1   pd   vdda vdda}
+        {MPDC p 16    0.45 2  1 pd   vcpl p1   vdda}
+        {MPO  p 11.88 0.45 2  2 p2   pd   vdda vdda}
+        {MPOC p 16    0.45 2  1 z    vcpl p2   vdda}
         {MPB  p 1     4    1  1 vcpl vcpl vdda vdda}
         {MSB  n 4.5   2    1  1 sb   vbn  vss  vss}
         {MSBC n 4.5   0.45 1  1 vcpl vcn  sb   vss}
-        {MS   n 108   2    12 2 s1   vbn  vss  vss}
-        {MSC  n 100   0.45 20 4 z    vcn  s1   vss}
+        {MS   n 117   2    13 1 s1   vbn  vss  vss}
+        {MSC  n 108   0.45 18 2 z    vcn  s1   vss}
     }
     set passives {
-        XCC {cap xcc 18 18 {x cc}}
+        XCC {cap xcc 17.5 17.5 {x cc}}
+        XCX {cap xcx 6 6 {x vss}}
+        XCF {cap xcf 3 3 {y z1}}
+        XCP {cap xcp 14 14 {vdda vcpl}}
         XRC {res xrc 2 0.5 {cc n2 vss}}
+        XRDO {res xrdo 4 3 {so vss vss}}
+        XRDZ {res xrdz 4 3 {sz vss vss}}
     }
     set order {
         dummy:MO MO.1 MZ.1 MZ.2 MO.2 MO.3 MZ.3 MZ.4 MO.4 dummy:MO
-        ML1 MLC1 ML2 MLC2 MSB MSBC XRC
-        MS.1 MS.2
+        XRDO XRDZ ML1 MLC1 ML2 MLC2 MSB MSBC XRC
+        MS
         |
         MT.1 MT.2
-        MPX.1 MPX.2 MPX.3 MPX.4
+        MPX.1 MPX.2
         dummy:MPD MPD.1 MPO.1 MPO.2 MPD.2 dummy:MPD
         MPB
         |
         MPXC.1 MPXC.2
         dummy:M1 M1.1 M2.1 M2.2 M1.2 dummy:M1
-        MSC.1 MSC.2 MSC.3 MSC.4
-        MPDC.1 MPOC.1 MPOC.2 MPDC.2
+        MSC.1 MSC.2
+        MPDC MPOC
         dummy:MOC MOC.1 MZC.1 MZC.2 MOC.2 MOC.3 MZC.3 MZC.4 MOC.4 dummy:MOC
-        XCC
+        XCC XCX XCF XCP
     }
     set items [device_items $devices $order $passives]
     set result [draw_rows $items {y x z vdda vss vbp vcp vbn vcn} 1.0]
@@ -634,15 +643,15 @@ proc draw_bias_gen {} {
     cellname create bias_gen
     load bias_gen
     set devices {
-        {MN0  n 18  2   2 1 vbn   vbn   vss  vss}
-        {MN0C n 18  1   2 1 ibias ibias vbn  vss}
-        {MN1  n 18  2   2 1 n1    vbn   vss  vss}
-        {MN1C n 18  1   2 1 vcp   ibias n1   vss}
-        {MN2  n 2.2 2   1 1 vcn   vcn   vss  vss}
-        {MP1  p 46  2   4 1 vbp   vbp   vdda vdda}
-        {MP1C p 40  0.5 4 1 vcp   vcp   vbp  vdda}
-        {MP2  p 23  2   2 1 p2    vbp   vdda vdda}
-        {MP2C p 20  0.5 2 1 vcn   vcp   p2   vdda}
+        {MN0  n 18  2   2  1 vbn   vbn   vss  vss}
+        {MN0C n 18  1   2  1 ibias ibias vbn  vss}
+        {MN1  n 72  2   8  1 n1    vbn   vss  vss}
+        {MN1C n 72  1   8  1 vcp   ibias n1   vss}
+        {MN2  n 8.8 2   4  1 vcn   vcn   vss  vss}
+        {MP1  p 184 2   16 1 vbp   vbp   vdda vdda}
+        {MP1C p 160 0.5 16 1 vcp   vcp   vbp  vdda}
+        {MP2  p 92  2   8  1 p2    vbp   vdda vdda}
+        {MP2C p 80  0.5 8  1 vcn   vcp   p2   vdda}
     }
     set order {MN0 MN1 MN0C MN1C MN2 MP1 MP2 MP1C MP2C}
     set items [device_items $devices $order]
@@ -655,7 +664,7 @@ proc draw_bias_gen {} {
 
 # BANKS
 proc draw_banks {} {
-    set unit {13.36 13.36}
+    set unit {12.47 12.47}
     set corners {
         {2 1 2}
         {d 0 d}
@@ -678,9 +687,9 @@ proc draw_banks {} {
         {M2 n 128 0.45 16 4 bot2 trim2 vss vss}
     }
     set result {}
-    dict set result cap_bank1 [draw_bank cap_bank1 $unit {35.97 35.97} $corners $small_switches {M0 M1 M2.1 M2.2}]
-    dict set result cap_bank2 [draw_bank cap_bank2 $unit {51.01 51.01} $middle $large_switches {M0 M1.1 M1.2 M2.1 M2.2 M2.3 M2.4}]
-    dict set result cap_bank3 [draw_bank cap_bank3 $unit {25.09 25.09} $corners $small_switches {M0 M1 M2.1 M2.2}]
+    dict set result cap_bank1 [draw_bank cap_bank1 $unit {32.95 32.95} $corners $small_switches {M0 M1 M2.1 M2.2}]
+    dict set result cap_bank2 [draw_bank cap_bank2 $unit {46.905 46.905} $middle $large_switches {M0 M1.1 M1.2 M2.1 M2.2 M2.3 M2.4}]
+    dict set result cap_bank3 [draw_bank cap_bank3 $unit {20.795 20.795} $corners $small_switches {M0 M1 M2.1 M2.2}]
     return $result
 }
 
@@ -804,6 +813,7 @@ proc draw_core {} {
 
     set used {}
     set reach {}
+    set supply_risers {}
     foreach {name nets side} $links {
         lassign [dict get $blocks $name] ports left right
         set inner_nets [expr {[string match c* $name] ? $bank_nets : ([string match u* $name] ? $conveyor_nets : $nets)}]
@@ -838,6 +848,7 @@ proc draw_core {} {
                     square via3 $x_riser $y_end 0.8
                 }
                 stack $x_riser $y_top 4 6
+                dict lappend supply_risers $net $x_riser
             }
         }
     }
@@ -861,6 +872,12 @@ proc draw_core {} {
         hline metal6 $yt -1.0 [expr {$x_high + 1.0}] 8.0
         hline metal4 $yt -1.0 [expr {$x_high + 1.0}] 0.4
         for {set x 1.0} {$x < $x_high} {set x [expr {$x + 20.0}]} {
+            # A strap via next to a riser's own stack would break Metal5 spacing
+            set near 0
+            foreach xr [dict get $supply_risers $net] {
+                if {abs($x - $xr) < 1.4} { set near 1 }
+            }
+            if {$near} { continue }
             stack $x $yt 4 6
         }
     }
