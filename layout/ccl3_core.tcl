@@ -247,7 +247,7 @@ proc draw_row {items ports x0 y0 {span {}} {reach {}} {labels 1}} {
 # FOLDED ROWS
 # Items are split into rows at each "break", drawn from the bottom up. A net
 # in more than one row is joined by a Metal3 riser right of the rows; a port
-# leaves from the highest row that uses it, at the left edge.
+# leaves from the highest row that uses it, on that row's lowest tracks, at the left edge.
 proc draw_rows {items ports x0} {
     set riser_gap 2.0
     set rows {}
@@ -277,16 +277,12 @@ proc draw_rows {items ports x0} {
     }
     set x_left [expr {$x0 - 1.0}]
     set port_row {}
-    set unused {}
     foreach net $ports {
         set r [llength $rows]
         while {[incr r -1] >= 0} {
             if {$net in [lindex $row_nets $r]} { break }
         }
-        if {$r < 0} {
-            set r [expr {[llength $rows] - 1}]
-            lappend unused $net
-        }
+        if {$r < 0} { set r [expr {[llength $rows] - 1}] }
         dict set port_row $net $r
     }
 
@@ -299,7 +295,7 @@ proc draw_rows {items ports x0} {
     set port_tracks {}
     set last [expr {[llength $rows] - 1}]
     for {set r 0} {$r <= $last} {incr r} {
-        set extra [expr {$r == $last ? $unused : {}}]
+        set extra [lmap net $ports {expr {[dict get $port_row $net] == $r ? $net : [continue]}}]
         set reach {}
         foreach net [concat [lindex $row_nets $r] $extra] {
             if {[dict exists $port_row $net] && [dict get $port_row $net] == $r} { dict set reach $net $x_left }
@@ -562,7 +558,7 @@ proc draw_ccii_pos {} {
         XRDO {res xrdo 4 3 {so vss vss}}
         XRDZ {res xrdz 4 3 {sz vss vss}}
     }
-    # Rows from the bottom; the devices on x, y and z share the top row
+    # Rows from the bottom; the devices on x, y and z share the top row, y nearest the pins
     set order {
         dummy:MO MO.1 MZ.1 MZ.2 MO.2 MO.3 MZ.3 MZ.4 MO.4 dummy:MO
         XRDO XRDZ ML1 MLC1 ML2 MLC2 XRC
@@ -570,10 +566,9 @@ proc draw_ccii_pos {} {
         MT.1 MT.2
         dummy:MPX MPX.1 MPZ.1 MPZ.2 MPX.2 MPX.3 MPZ.3 MPZ.4 MPX.4 dummy:MPX
         |
-        MPXC.1 MPZC.1 MPZC.2 MPXC.2
-        dummy:M1 M1.1 M2.1 M2.2 M1.2 dummy:M1
+        XCF dummy:M1 M1.1 M2.1 M2.2 M1.2 dummy:M1
+        XCX XCC MPXC.1 MPZC.1 MPZC.2 MPXC.2
         dummy:MOC MOC.1 MZC.1 MZC.2 MOC.2 MOC.3 MZC.3 MZC.4 MOC.4 dummy:MOC
-        XCC XCX XCF
     }
     set items [device_items $devices $order $passives]
     set result [draw_rows $items {y x z vdda vss vbp vcp vbn vcn} 1.0]
@@ -626,12 +621,11 @@ proc draw_ccii_neg {} {
         dummy:MPD MPD.1 MPO.1 MPO.2 MPD.2 dummy:MPD
         MPB
         |
-        MPXC.1 MPXC.2
-        dummy:M1 M1.1 M2.1 M2.2 M1.2 dummy:M1
-        MSC.1 MSC.2
-        MPDC MPOC
+        XCF dummy:M1 M1.1 M2.1 M2.2 M1.2 dummy:M1
+        MSC.1 MSC.2 MPOC MPDC
+        XCX XCC MPXC.1 MPXC.2
         dummy:MOC MOC.1 MZC.1 MZC.2 MOC.2 MOC.3 MZC.3 MZC.4 MOC.4 dummy:MOC
-        XCC XCX XCF XCP
+        XCP
     }
     set items [device_items $devices $order $passives]
     set result [draw_rows $items {y x z vdda vss vbp vcp vbn vcn} 1.0]
@@ -709,20 +703,25 @@ proc cell_box {cell} {
     return $bbox
 }
 
-# Places a block with its lower left corner at (x, y); returns the port
-# heights and the x of its left and right port ends in top-cell units.
-proc place_block {cell name result x y flip} {
+# Places a block with its lower left corner at (x, y), mirrored left to right
+# (h), upside down (v) or both (180); returns the port heights and the x of its
+# left and right port ends in top-cell units.
+proc place_block {cell name result x y {orient ""}} {
     lassign $result tracks x_start x_end
     lassign [cell_box $cell] bx1 by1 bx2 by2
     load ccl3_core
     box values [um $x] [um $y] [um $x] [um $y]
-    if {$flip} { getcell $cell h } else { getcell $cell }
+    if {$orient eq ""} { getcell $cell } else { getcell $cell $orient }
     identify $name
     set ports {}
     dict for {net yt} $tracks {
-        dict set ports $net [expr {$y + $yt - $by1}]
+        if {$orient in {v 180}} {
+            dict set ports $net [expr {$y + $by2 - $yt}]
+        } else {
+            dict set ports $net [expr {$y + $yt - $by1}]
+        }
     }
-    if {$flip} {
+    if {$orient in {h 180}} {
         set left [expr {$x + $bx2 - $x_end}]
         set right [expr {$x + $bx2 - $x_start}]
     } else {
@@ -741,15 +740,14 @@ proc draw_core {} {
     cellname create ccl3_core
 
     # Floorplan
-    # Risers from the blocks to the top channel share the gaps beside the
-    # conveyor columns; each gap is as wide as its risers need. The conveyors
-    # face the middle, so n2 and the x nodes stay between the two columns.
+    # The banks, u4 and u3 sit below a channel across the core, and u1, the
+    # resistor row and u2 sit above it upside down, so every block's ports face
+    # the channel and the ladder nodes need only short risers. Risers share the
+    # gaps beside the conveyor columns, and the conveyors face the middle, so
+    # n2 and the x nodes stay between the two columns.
     set riser_gap 2.0
     set column_w [expr {max([lindex [cell_box ccii_pos] 2] - [lindex [cell_box ccii_pos] 0], \
         [lindex [cell_box ccii_neg] 2] - [lindex [cell_box ccii_neg] 0])}]
-    set pos_h [expr {[lindex [cell_box ccii_pos] 3] - [lindex [cell_box ccii_pos] 1]}]
-    set neg_h [expr {[lindex [cell_box ccii_neg] 3] - [lindex [cell_box ccii_neg] 1]}]
-    set bank2_h [expr {[lindex [cell_box cap_bank2] 3] - [lindex [cell_box cap_bank2] 1]}]
     set bank1_w [expr {[lindex [cell_box cap_bank1] 2] - [lindex [cell_box cap_bank1] 0]}]
     set bank2_w [expr {[lindex [cell_box cap_bank2] 2] - [lindex [cell_box cap_bank2] 0]}]
     set res_w [expr {[lindex [cell_box ccl3_res] 2] - [lindex [cell_box ccl3_res] 0]}]
@@ -765,17 +763,13 @@ proc draw_core {} {
     set x_c3 [expr {$x_right_column + $column_w + $outer_gap}]
     set pos_w [expr {[lindex [cell_box ccii_pos] 2] - [lindex [cell_box ccii_pos] 0]}]
     set neg_w [expr {[lindex [cell_box ccii_neg] 2] - [lindex [cell_box ccii_neg] 0]}]
-    set y_upper [expr {$neg_h + 4.0}]
 
     set blocks {}
-    dict set blocks c1 [place_block cap_bank1 c1 [dict get $banks cap_bank1] $x_c1 0 0]
-    dict set blocks u4 [place_block ccii_neg u4 $neg [expr {$x_left_column + $column_w - $neg_w}] 0 1]
-    dict set blocks u1 [place_block ccii_pos u1 $pos [expr {$x_left_column + $column_w - $pos_w}] $y_upper 1]
-    dict set blocks c2 [place_block cap_bank2 c2 [dict get $banks cap_bank2] $x_middle 0 0]
-    dict set blocks rres [place_block ccl3_res rres $resistors $x_middle [expr {$bank2_h + 4.0}] 0]
-    dict set blocks u3 [place_block ccii_pos u3 $pos $x_right_column 0 0]
-    dict set blocks u2 [place_block ccii_neg u2 $neg $x_right_column $y_upper 0]
-    dict set blocks c3 [place_block cap_bank3 c3 [dict get $banks cap_bank3] $x_c3 0 1]
+    dict set blocks c1 [place_block cap_bank1 c1 [dict get $banks cap_bank1] $x_c1 0]
+    dict set blocks u4 [place_block ccii_neg u4 $neg [expr {$x_left_column + $column_w - $neg_w}] 0 h]
+    dict set blocks c2 [place_block cap_bank2 c2 [dict get $banks cap_bank2] $x_middle 0]
+    dict set blocks u3 [place_block ccii_pos u3 $pos $x_right_column 0]
+    dict set blocks c3 [place_block cap_bank3 c3 [dict get $banks cap_bank3] $x_c3 0 h]
     load ccl3_core
 
     # Block pins to core nets
@@ -792,14 +786,12 @@ proc draw_core {} {
         c3 {out trim0 trim1 trim2 vss} left
     }
 
-    # Riser slots, counted outward from each block edge
-    set x_high 0
+    # Channel tracks, ladder nodes nearest the lower blocks
     set y_high 0
     dict for {name block} $blocks {
-        set x_high [expr {max($x_high, [lindex $block 3])}]
         set y_high [expr {max($y_high, [lindex $block 4])}]
     }
-    set core_nets {inp out vcm trim0 trim1 trim2 vbp vcp vbn vcn n1 n2 x1 x2 x3 x4}
+    set core_nets {n1 n2 out x1 x2 x3 x4 inp vcm trim0 trim1 trim2 vbp vcp vbn vcn}
     set y_channel [expr {$y_high + 3.0}]
     set channel {}
     foreach net $core_nets {
@@ -810,6 +802,19 @@ proc draw_core {} {
     set supplies {vdda vss}
     dict set channel vdda [expr {$y_channel + 4.0}]
     dict set channel vss [expr {$y_channel + 14.0}]
+
+    # Upper blocks
+    set y_upper [expr {$y_channel + 14.0 + 4.0 + 3.0}]
+    dict set blocks rres [place_block ccl3_res rres $resistors $x_middle $y_upper v]
+    dict set blocks u1 [place_block ccii_pos u1 $pos [expr {$x_left_column + $column_w - $pos_w}] $y_upper 180]
+    dict set blocks u2 [place_block ccii_neg u2 $neg $x_right_column $y_upper v]
+    load ccl3_core
+
+    # Riser slots, counted outward from each block edge
+    set x_high 0
+    dict for {name block} $blocks {
+        set x_high [expr {max($x_high, [lindex $block 3])}]
+    }
 
     set used {}
     set reach {}
@@ -839,7 +844,7 @@ proc draw_core {} {
                 dict set reach $net [list $x_riser $x_riser]
             }
             stack $x_riser $y_port 3 4
-            vline metal3 $x_riser [expr {$y_port - 0.2}] [expr {$y_top + 0.2}] [expr {$wide ? 1.2 : 0.3}]
+            vline metal3 $x_riser [expr {min($y_port, $y_top) - 0.2}] [expr {max($y_port, $y_top) + 0.2}] [expr {$wide ? 1.2 : 0.3}]
             stack $x_riser $y_top 3 4
             if {$wide} {
                 # Magic turns a wide cut into an array of vias
@@ -853,7 +858,7 @@ proc draw_core {} {
         }
     }
 
-    # Top channel and core pins
+    # Channel and core pins
     # Each track runs between its outermost risers and on to the nearer core edge, where its pin is.
     dict for {net yt} $channel {
         lassign [dict get $reach $net] lo hi
