@@ -60,41 +60,47 @@ temperature, so those ends are -1.3 % and +4.0 % from 27 C (doc/failures/ccii-fo
 
 ccl3_core and bias_gen are drawn by one Magic Tcl script, layout/ccl3_core.tcl, which places the kit's
 device generators and types every strap. `make layout` writes build/layout/ccl3_core.gds and
-build/layout/bias_gen.gds and adds EXTBlock over each rppd. From left to right the core holds the C1 bank,
-u1 over u4, the C2 bank under the resistor row, u2 over u3, and the C3 bank. Each conveyor is folded into
-three rows, with the devices on x, y and z in the top row next to its ports, and both conveyor columns face
-the C2 bank so that n2 and the x nodes stay short. Ladder nodes and the other signals run on Metal3
-risers and Metal4 tracks in a channel above the blocks. vdda and vss leave each block on 1.2 um risers
-and run under TopMetal1 straps along the top edge, but inside the blocks they stay on 0.4 um Metal4. The
-device sizes of each leaf sit in one table in the script (draw_ccii_pos, draw_ccii_neg, draw_bias_gen).
+build/layout/bias_gen.gds and adds EXTBlock over each rppd. A channel crosses the core at mid height.
+Below it sit the C1 bank, u4, the C2 bank, u3 and the C3 bank, from left to right. Above it sit u1, the
+resistor row and u2, drawn upside down so that their ports also face the channel. Both conveyor columns
+face the C2 bank, so n2 and the x nodes stay between them. Each conveyor is folded into three rows, with
+the devices on x, y and z in the row next to its ports and the y devices nearest the pins. Ladder nodes
+and the other signals run on Metal3 risers and Metal4 tracks in the channel, the ladder nodes on the
+tracks nearest the lower blocks. vdda and vss leave each block on 1.2 um risers and run under TopMetal1
+straps along the upper edge of the channel, but inside the blocks they stay on 0.4 um Metal4. The device
+sizes of each leaf sit in one table in the script (draw_ccii_pos, draw_ccii_neg, draw_bias_gen), and the
+bank unit and base sizes in draw_banks.
 
 ![ccl3_core layout](doc/ccl3_core_layout.png)
 
 signoff/ccl3_core.toml checks both blocks (DRC, LVS, capacitance extraction, the flat loss through the
 extracted core, and the planted C2 fault). Every bench of signoff/lpf3.toml simulates both blocks from
-their extracted layouts. The figures below are from commit 5f5e09b.
+their extracted layouts. The figures below are from commit c7e4ffe.
 
 | figure | value |
 |---|---|
-| core size | 1167 x 325 um (bias_gen 189 x 42 um) |
+| core size | 1141 x 333 um (bias_gen 277 x 42 um) |
 | kit DRC (`run_drc.py --mp=1 --density_thr=1 --no_density`) | 0 errors on both blocks |
-| extracted wiring on n1, n2, out, to ground and to other nets | 213, 342, 218 fF |
-| extracted wiring on x1 to x4 | 129 to 162 fF |
+| core_loss_1m (`signoff run signoff/ccl3_core.toml`) | -6.064 to -6.020 dB over the three corners |
+| extracted wiring on n1, n2, out, to ground and to other nets | 153, 277, 193 fF |
+| extracted wiring on x1 to x4 | 117 to 138 fF |
 
-The wiring is several times the 40, 60 and 15 fF that the schematic estimated, so the corner at code 3
-and typical falls from 61.14 MHz (schematic) to 57.20 MHz. The trim search still picks the same codes
-at typical and slow, and one code lower at fast:
+The wiring is still several times the schematic's estimated wire loads. Extracting the blocks alone puts
+about half of each ladder node's wiring inside the conveyors and the bank top plates, and the rest in the
+channel and its risers. The trim search on the extracted core picks these codes:
 
 | corner | code | corner at 27 C, 3.3 V | corner over 0 to 105 C and 3.0 to 3.6 V |
 |---|---|---|---|
-| typical | 3 | 57.20 MHz | 56.39 to 59.08 MHz |
-| slow | 1 | 57.52 MHz | 56.54 to 59.68 MHz |
-| fast | 5 | 60.57 MHz | 59.76 to 62.32 MHz |
+| typical | 4 | 59.00 MHz | 58.29 to 60.97 MHz |
+| slow | 2 | 57.88 MHz | 57.10 to 60.13 MHz |
+| fast | 7 | 59.18 MHz | 58.52 to 60.90 MHz |
 
-These come from `signoff sim signoff/lpf3.toml trim --corner CORNER`. Every value meets f3db_trim; the
-6 % stretch row is missed by 0.01 MHz at typical, 0 C and 3.6 V. Leaving one trim1 unit out of the
-drawn C2 bank (tests/faults/ccl3_core_c2_unit_missing.patch) fails LVS and moves the extracted corner at
-code 3 and typical from 57.41 to 59.34 MHz in benches/core.sp.
+These come from `signoff sim signoff/lpf3.toml trim --corner CORNER -j 2`. Every value meets f3db_trim
+and the 6 % stretch row. Fast uses code 7, the most capacitance, so a part faster than this corner has no
+code left to pull it down. trim_drift is missed at every corner (-1.35 to +3.88 %), and trim_peaking is
+missed at fast, 105 C (0.30 dB at 3.0 V). Leaving one trim1 unit out of the drawn C2 bank
+(tests/faults/ccl3_core_c2_unit_missing.patch) fails LVS, since xc2/XC3 then holds 466.5 instead of 622
+um2 of MIM.
 
 ## Results
 
