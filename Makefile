@@ -6,10 +6,10 @@ CONFIG := signoff/lpf3.toml
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic sim test clean rules between crossings
+.PHONY: all netlists logic layout picture sim test clean rules between crossings
 .DELETE_ON_ERROR:
 
-all: netlists logic sim
+all: netlists logic layout sim
 
 # LEAF NETLISTS
 netlists: $(NETLISTS)
@@ -30,13 +30,36 @@ build/logic/tm_seq.spice: rtl/tm_seq.sv flow/synth.tcl
 	TMPDIR=/tmp yosys -q -c flow/synth.tcl
 	@test -s $@
 
+# LAYOUT
+# Magic draws the core from the kit's generators; EXTBlock is added afterwards
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+LAYOUTS := build/layout/ccl3_core.gds build/layout/bias_gen.gds
+
+layout: $(LAYOUTS)
+
+# One Magic run writes both blocks
+$(LAYOUTS) &: layout/ccl3_core.tcl layout/extblock.py
+	@mkdir -p build/layout
+	rm -f $(LAYOUTS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ccl3_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	$(PYTHON_EXE) layout/extblock.py $(LAYOUTS)
+	@for gds in $(LAYOUTS); do test -s $$gds || exit 1; done
+
+picture: doc/ccl3_core_layout.png
+
+doc/ccl3_core_layout.png: build/layout/ccl3_core.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
+
 # TYPICAL-CORNER SIMULATION
-sim: netlists logic
+# The benches simulate the extracted core, so the layout comes first
+sim: netlists logic layout
 	signoff sim $(CONFIG) func --corner typical
 
 # TESTS AND SIGN-OFF
 # Every configuration in signoff/ is run whole; only SIGNOFF PASS is signed off
-test: netlists logic
+test: netlists logic layout
 	tclsh tests/run.tcl
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    echo "signoff run $$config"; \

@@ -25,13 +25,4 @@ xc1 n1  trim0 trim1 trim2 vss cap_bank1
 xc2 n2  trim0 trim1 trim2 vss cap_bank2
 xc3 out trim0 trim1 trim2 vss cap_bank3
 
-* ESTIMATED WIRE LOADS
-* Until the core is drawn: ladder nodes run across all four conveyors, X nodes stay local
-xw1 n1  vss cparasitic c=40f
-xw2 n2  vss cparasitic c=60f
-xw3 out vss cparasitic c=40f
-xwx1 x1 vss cparasitic c=15f
-xwx2 x2 vss cparasitic c=15f
-xwx3 x3 vss cparasitic c=15f
-xwx4 x4 vss cparasitic c=15f
 .ends ccl3_core

@@ -47,6 +47,7 @@ out is (V1 - V3)/(s C2 Ra Rb), which is the inductor L2 = C2 Ra Rb.
 | cap_bank1, cap_bank2, cap_bank3 | xschem leaves | xschem/cap_bank1.sch to cap_bank3.sch |
 | tgate, lvl_shift | xschem leaves | xschem/tgate.sch, xschem/lvl_shift.sch |
 | ccl3_core, test_mux, ccl_lpf3 | SPICE | spice/ |
+| ccl3_core, bias_gen | drawn from the kit's Magic generators | layout/ccl3_core.tcl |
 | tm_seq | SystemVerilog, synthesised to sg13g2_stdcell | rtl/tm_seq.sv, flow/synth.tcl |
 
 The ladder capacitors have the lossless values, Cn = 2.65, 5.3 and 2.65 pF. Code k gives
@@ -54,6 +55,52 @@ The ladder capacitors have the lossless values, Cn = 2.65, 5.3 and 2.65 pF. Code
 at 27 C and 3.3 V for the run's process corner and takes the code nearest 59.19 MHz, which puts the 0 C and
 105 C ends of the typical corner symmetrically about 60 MHz. The conveyors' lag still drifts with
 temperature, so those ends are -1.3 % and +4.0 % from 27 C (doc/failures/ccii-follower-speed.md).
+
+## Layout
+
+ccl3_core and bias_gen are drawn by one Magic Tcl script, layout/ccl3_core.tcl, which places the kit's
+device generators and types every strap. `make layout` writes build/layout/ccl3_core.gds and
+build/layout/bias_gen.gds and adds EXTBlock over each rppd. A channel crosses the core at mid height.
+Below it sit the C1 bank, u4, the C2 bank, u3 and the C3 bank, from left to right. Above it sit u1, the
+resistor row and u2, drawn upside down so that their ports also face the channel. Both conveyor columns
+face the C2 bank, so n2 and the x nodes stay between them. Each conveyor is folded into three rows, with
+the devices on x, y and z in the row next to its ports and the y devices nearest the pins. Ladder nodes
+and the other signals run on Metal3 risers and Metal4 tracks in the channel, the ladder nodes on the
+tracks nearest the lower blocks. vdda and vss leave each block on 1.2 um risers and run under TopMetal1
+straps along the upper edge of the channel, but inside the blocks they stay on 0.4 um Metal4. The device
+sizes of each leaf sit in one table in the script (draw_ccii_pos, draw_ccii_neg, draw_bias_gen), and the
+bank unit and base sizes in draw_banks.
+
+![ccl3_core layout](doc/ccl3_core_layout.png)
+
+signoff/ccl3_core.toml checks both blocks (DRC, LVS, capacitance extraction, the flat loss through the
+extracted core, and the planted C2 fault). Every bench of signoff/lpf3.toml simulates both blocks from
+their extracted layouts. The figures below are from commit c7e4ffe.
+
+| figure | value |
+|---|---|
+| core size | 1141 x 333 um (bias_gen 277 x 42 um) |
+| kit DRC (`run_drc.py --mp=1 --density_thr=1 --no_density`) | 0 errors on both blocks |
+| core_loss_1m (`signoff run signoff/ccl3_core.toml`) | -6.064 to -6.020 dB over the three corners |
+| extracted wiring on n1, n2, out, to ground and to other nets | 153, 277, 193 fF |
+| extracted wiring on x1 to x4 | 117 to 138 fF |
+
+The wiring is still several times the schematic's estimated wire loads. Extracting the blocks alone puts
+about half of each ladder node's wiring inside the conveyors and the bank top plates, and the rest in the
+channel and its risers. The trim search on the extracted core picks these codes:
+
+| corner | code | corner at 27 C, 3.3 V | corner over 0 to 105 C and 3.0 to 3.6 V |
+|---|---|---|---|
+| typical | 4 | 59.00 MHz | 58.29 to 60.97 MHz |
+| slow | 2 | 57.88 MHz | 57.10 to 60.13 MHz |
+| fast | 7 | 59.18 MHz | 58.52 to 60.90 MHz |
+
+These come from `signoff sim signoff/lpf3.toml trim --corner CORNER -j 2`. Every value meets f3db_trim
+and the 6 % stretch row. Fast uses code 7, the most capacitance, so a part faster than this corner has no
+code left to pull it down. trim_drift is missed at every corner (-1.35 to +3.88 %), and trim_peaking is
+missed at fast, 105 C (0.30 dB at 3.0 V). Leaving one trim1 unit out of the drawn C2 bank
+(tests/faults/ccl3_core_c2_unit_missing.patch) fails LVS, since xc2/XC3 then holds 466.5 instead of 622
+um2 of MIM.
 
 ## Results
 
@@ -117,7 +164,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN 
 that failed is on the pending list (signoff/pending).
 
 ```
-make        # leaf netlists, the synthesised sequencer, and the func bench at the typical corner
+make        # leaf netlists, the synthesised sequencer, the layout, and the func bench at the typical corner
 make test   # measurement tests, then signoff run on every configuration in signoff/
 ```
 
