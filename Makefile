@@ -61,13 +61,14 @@ sim: netlists logic layout
 # Every configuration in signoff/ is run whole; only SIGNOFF PASS is signed off
 test: netlists logic layout
 	tclsh tests/run.tcl
+	tclsh layout/rules.tcl build/layout/ccl3_core.gds
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
 	done
 
 # LAYOUT RULES
-rules:
+rules: layout
 	tclsh layout/rules.tcl build/layout/ccl3_core.gds
 
 # SWEEPS
