@@ -22,7 +22,8 @@ rstep steps tm_step 1k
 
 .control
 save v(test_x) v(test_y) v(xdut.x1) v(xdut.x2) v(xdut.x3) v(xdut.x4) v(xdut.n1) v(xdut.n2) v(out)
-tran 1n 2.6u 0 2n
+* A 2 ns ceiling stalled on the drawn core at a step edge (timestep too small, fast, sample 3)
+tran 1n 2.6u 0 1n
 
 * READ AND DIRECT VALUES
 let read = v(test_x) - v(test_y)

@@ -131,7 +131,7 @@ against the specification (R14 to R19).
      - serious
      - The corner budget carries a mismatch line, and the Z gain and resistor matching are sized for it
        (R14, R15).
-     - rows corner_mismatch and function_mismatch (10 samples at typical, code 3 typed in)
+     - rows corner_mismatch and function_mismatch (10 samples at typical, code 4 typed in)
    * - R11
      - The follower lagged 14 deg at 60 MHz and Z copied an 11 deg lead, so the small net lag drifted
        with gm. The corner rose 3.8 % from 0 C to 105 C, peaked 0.78 dB at ff, 105 C and 3.6 V, and the
@@ -169,7 +169,8 @@ against the specification (R14 to R19).
    * - R16
      - A window of +/-1 deg on the net Z lag forbade the lead that centres code 3.
      - minor
-     - The window is +/-1 deg about the typical value, and code 4 is not used.
+     - The window is +/-1 deg about the typical value. Less lead than planned was kept, to avoid a
+       passband droop, so typical lands on code 4 (doc/failures/ladder-passband-droop.md).
      - rows ccii_z_lag_pos/neg at both temperature and supply ends of every corner
    * - R17
      - An X resistance of 20 Ohm at 60 MHz needs a 3 GHz loop.
@@ -182,7 +183,7 @@ against the specification (R14 to R19).
      - minor
      - The typical code is typed into the mismatch benches, and a row fails when the search at typical
        picks another.
-     - bench trim_mismatch (trim.tcl --code 3), func (code 3), row trim_code_typical;
+     - bench trim_mismatch (trim.tcl --code 4), func (code 4), row trim_code_typical;
        tests/test_trim_run.tcl (typed-code, typed-code-range)
    * - R19
      - Four conveyors at 1.2 mA and the bias came to 5.08 mA against a 5 mA target.

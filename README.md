@@ -52,9 +52,10 @@ out is (V1 - V3)/(s C2 Ra Rb), which is the inductor L2 = C2 Ra Rb.
 
 The ladder capacitors have the lossless values, Cn = 2.65, 5.3 and 2.65 pF. Code k gives
 (0.700 + 0.0857 k) Cn at each node, node parasitics and the 1 pF next stage included. The trim search runs
-at 27 C and 3.3 V for the run's process corner and takes the code nearest 59.19 MHz, which puts the 0 C and
-105 C ends of the typical corner symmetrically about 60 MHz. The conveyors' lag still drifts with
-temperature, so those ends are -1.3 % and +4.0 % from 27 C (doc/failures/ccii-follower-speed.md).
+at 27 C and 3.3 V for the run's process corner and takes the code nearest 59.52 MHz, which puts the 0 C and
+105 C ends of the typical corner about symmetrically around 60 MHz, since the conveyors' lag still drifts
+with temperature (doc/failures/ccii-follower-speed.md). Typical lands on code 4. The decks that type the
+typical code (func, hd3, noise, idd, offset, stab, powerup and the mismatch run of the trim bench) use 4.
 
 ## Layout
 
@@ -104,57 +105,78 @@ um2 of MIM.
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/lpf3.toml` in CI on a clean clone of
-commit ade15c0 (verdict SIGNOFF OPEN), repeated on commit 8751ab5 with identical figures. Every circuit figure is from the schematic (leaf netlists with
-junction areas and estimated wire loads), whole circuit as transistors. Each corner is judged at both
-temperature ends and both supply ends where the row asks for them, and the worst value is shown.
+The figures below come from the run that `signoff run signoff/lpf3.toml --only faults -j 6` makes of
+the whole specification before it plants the faults, on commit bd9a27a with the stab and offset decks
+of the next commit (build/signoff/lpf3/faults/clean-spec), read from each run's log. Both drawn blocks
+(ccl3_core and bias_gen) are simulated from their extracted layouts (capacitance only) in every bench
+that includes them, and the conveyor, bank, gate and shifter leaves are netlists of the schematic inside
+them where they are not drawn. Each corner is judged at both temperature ends and both supply ends where
+the row asks for them, and the worst value is shown.
 
 | row | limit | typical | slow | fast | source | status |
 |---|---|---|---|---|---|---|
-| f3db_trim | 55.2 to 64.8 MHz | 59.46 to 61.71 | 60.67 to 63.27 | 57.16 to 59.19 | schematic, printed as trim.f3db_schematic_mhz | open: judged on the extracted core, not drawn yet |
-| f3db_trim_stretch | 56.4 to 63.6 MHz | as above | as above | as above | schematic | stretch, open with f3db_trim |
-| droop_30m | at least -0.5 dB | -0.08 | -0.20 | +0.04 | schematic | met |
-| atten_240m | at least 30 dB | 35.9 | 34.6 | 37.6 | schematic | met |
-| hd3_10m | at most -40 dBc | -63.2 | -61.9 | -60.4 | schematic | met |
-| noise_out | at most 400 uVrms | 197 | 190 | 225 | schematic | met |
-| idd | at most 6 mA | 3.76 | | | schematic | met |
-| offset_read | at most 2 mV, 10 samples | 0.0006 | 0.0008 | 0.0007 | schematic with mismatch | met |
-| function_typ | -6.52 to -5.52 dB | -6.12 | | | schematic | met |
-| function | -6.52 to -5.52 dB | -6.10 to -6.14 | -6.09 to -6.15 | -6.13 | schematic | met |
-| stab_pm | at least 45 deg | 61.4 | 55.6 | 57.2 | schematic | met |
+| f3db_trim | 55.2 to 64.8 MHz | 58.29 to 60.97 | 57.10 to 60.13 | 58.52 to 60.90 | extracted core | met |
+| f3db_trim_stretch | 56.4 to 63.6 MHz | as above | as above | as above | extracted core | met (stretch) |
+| droop_30m | at least -0.5 dB | -0.24 | -0.39 | -0.10 | extracted core | met |
+| atten_240m | at least 30 dB | 33.2 | 32.2 | 34.5 | extracted core | met |
+| hd3_10m | at most -40 dBc | -60.5 | -62.1 | -56.4 | extracted core | met |
+| noise_out | at most 400 uVrms | 163 | 155 | 188 | extracted core | met |
+| idd | at most 6 mA | 4.96 | | | extracted core | met |
+| offset_read | at most 2 mV, 10 samples | 0.0004 | 0.0006 | 0.0004 | extracted core with mismatch | met |
+| function_typ | -6.52 to -5.52 dB | -6.12 | | | extracted core | met |
+| function | -6.52 to -5.52 dB | -6.08 to -6.12 | -6.07 to -6.12 | -6.09 to -6.12 | extracted core | met |
+| stab_pm | at least 45 deg | 56.3 | 59.5 | 53.7 | extracted core | met |
 | model_f3db | at most 3 % | | | | | open: model not built |
 | logic_bench | 0 failures | | | | | open: logic bench not built |
 | flow_violations | 0 | | | | | open: flow not built |
 | flow_slack | at least 0 ns | | | | | open: flow not built |
 
-Note that the gain at 30 MHz rises to +0.53 dB above DC at the fast corner and 105 C, because the
-conveyors' excess phase adds peaking there. The row bounds only the droop.
+The trim code is the same at both supplies and both temperatures of each corner, and the corner moves
+from its 27 C value by the drift shown:
 
-The trim code is the same at both supplies and both temperatures of each corner:
-
-| corner | code | corner at 27 C, 3.3 V |
-|---|---|---|
-| typical | 3 | 60.15 MHz |
-| slow | 1 | 61.47 MHz |
-| fast | 6 | 57.78 MHz |
-
-Project benches that gate no locked row were run one corner at a time with `signoff sim`:
-
-| bench | figure | typical | slow | fast |
+| corner | code | corner at 27 C, 3.3 V | drift over 0 to 105 C, 3.0 to 3.6 V | peak above DC |
 |---|---|---|---|---|
-| ccii | X resistance at 60 MHz, ccii_pos / ccii_neg | 46 / 42 Ohm | 42 / 39 Ohm | 69 / 65 Ohm |
-| ccii | excess phase at 60 MHz, ccii_pos / ccii_neg | 2.9 / 7.0 deg | 1.5 / 5.1 deg | 6.3 / 11.5 deg |
-| ccii | R_Z at Z = 0.76 V, ccii_pos / ccii_neg | 343 / 998 kOhm | 356 / 947 kOhm | 280 / 812 kOhm |
-| ccii | loop phase margin, X on 1 kOhm and 150 fF, pos / neg | 64.8 / 61.5 deg | 67.5 / 62.6 deg | 66.0 / 64.5 deg |
-| ccii | supply current, ccii_pos / ccii_neg | 0.72 / 1.02 mA | 0.71 / 1.00 mA | 0.72 / 1.03 mA |
-| switches | tgate on resistance at 1.0 V | 236 Ohm | 281 Ohm | 253 Ohm |
-| switches | gate current during power-up, shifter and gate alone | 0.006 uA | 0.010 uA | 0.005 uA |
-| powerup | test-pin current, vddd 5 us after vdda | | 0.22 uA | 0.10 uA |
-| powerup | pass gain after power-up | | -6.15 dB | -6.13 dB |
-| seq | sequence errors, stdcell transistors | 0 | 0 | 0 |
+| typical | 4 | 59.00 MHz | -1.20 to +3.35 % | 0.09 dB |
+| slow | 2 | 57.88 MHz | -1.35 to +3.88 % | 0 |
+| fast | 7 | 59.18 MHz | -1.12 to +2.90 % | 0.30 dB |
 
-The banks bench at typical gives 2.00 to 3.84 pF (C1), 4.01 to 7.69 pF (C2) and 1.00 to 2.84 pF (C3)
-for codes 0 to 7, before the node parasitics.
+The project's own rows in signoff/lpf3.toml, from the same run:
+
+| row | limit | worst figure | source | status |
+|---|---|---|---|---|
+| ccii_follower_lag_pos / neg | 0 to 4 deg | 11.8 / 13.2 deg (fast) | schematic conveyors, extracted bias_gen | open |
+| ccii_z_lag_pos / neg | typical value +/- 1 deg | -0.59 to +3.44 / +1.24 to +6.50 deg | as above | open |
+| ccii_loop_margin_pos / neg | at least 60 deg | 62.2 / 66.5 deg (fast, 0 C) | as above | met |
+| ccii_rx_pos / neg (real part) | at most 20 Ohm | 8.7 / 12.1 Ohm at the corners, up to 11.4 / 15.1 Ohm at 105 C | as above | met |
+| ccii_rz_pos / neg | at least 200 kOhm | met at every corner | as above | met |
+| ccii_follower_error_pos / neg | -0.3 to 0.3 % | 0.73 / 0.83 % (fast) | as above | open |
+| ccii_current_pos / neg | 1.05 / 1.35 mA | 0.96 / 1.24 mA | as above | met |
+| trim_drift | -0.5 to 0.5 % | +3.88 % (slow, 105 C) | extracted core | open |
+| trim_peaking | at most 0.2 dB | 0.30 dB (fast, 105 C, 3.0 V) | extracted core | open |
+| trim_code_typical | 4 | 4 | extracted core | met |
+| corner_mismatch | sigma/mean at most 0.8 %, 10 samples | 0.50 % (58.34 to 59.39 MHz) | extracted core with mismatch | met |
+| function_mismatch | -6.52 to -5.52 dB, 10 samples | -6.19 to -5.99 dB | extracted core with mismatch | met |
+| seq_errors, shifter_wake, powerup_pin_current, powerup_pass | | met at every corner | schematic | met |
+
+The corner spread under mismatch was 1.06 % on the schematic core before the layout
+(`signoff sim signoff/lpf3.toml trim_mismatch --corner typical --samples 10`, commit 5387c08), and the
+same ten seeds give 0.50 % on the extracted core. We have not traced why the drawn core spreads less.
+
+## Between and across the corners
+
+`make between` runs the trim bench at 15 process points from the bcs to the wcs values of rppd and
+cap_cmim (steps of 2.9 % in RC), at each of the kit's five MOS corners and at both temperature and supply
+ends, 300 runs in all (sweeps/between.md). It ran on the schematic core, commit 64beccd, before the layout
+landed. The worst corner was +7.16 % from 60 MHz (64.30 MHz, ff MOS, RC 1.02, 105 C, 3.6 V) against the
+specification's 8 %, the lowest gain at 30 MHz -0.47 dB and the least attenuation at 240 MHz 31.5 dB.
+It has not been rerun on the extracted core.
+
+`make crossings` runs the ccii, switches, seq, powerup and banks benches at slow and cold, fast and hot at
+3.0 and 3.6 V, and with the passives against the transistors (ss MOS with bcs rppd and cap_cmim, ff MOS
+with wcs), 45 runs on the schematic, commit e526e16 (sweeps/crossings.md). Every gate, shifter, sequencer
+and power-up figure holds. The conveyors miss what they miss at the sign-off corners (follower lag,
+follower error, net Z lag), and ccii_neg's Z current error reaches -1.47 % against 1 % at ss MOS with bcs
+passives and 105 C, which is listed in signoff/pending.
 
 ## Build and test
 
@@ -174,6 +196,7 @@ Project benches that gate no locked row are ccii, banks, switches, seq and power
 ## Open items
 
 signoff/pending lists every row that is not met, every part of the specification that is not built yet,
-and every figure of the plan that is still short. The main ones are the drawn core (the corner row is
-judged on the extracted layout), the real-number model, the logic bench and flow, the conveyors' X
-resistance and the drift of their excess phase.
+and every figure of the plan that is still short. The conveyors are the main one: their follower lags
+11 to 13 deg at 60 MHz against 4 deg after three recorded attempts, so the corner drifts up to +3.9 %
+over temperature and peaks 0.3 dB at the fast corner, though the corner row holds at every point. The
+real-number model, the logic bench and flow, and the datasheet are the next issue's work.
