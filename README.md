@@ -106,8 +106,8 @@ um2 of MIM.
 ## Results
 
 The figures below come from the run that `signoff run signoff/lpf3.toml --only faults -j 6` makes of
-the whole specification before it plants the faults, on commit bd9a27a with the stab and offset decks
-of the next commit (build/signoff/lpf3/faults/clean-spec), read from each run's log. Both drawn blocks
+the whole specification before it plants the faults, on the tree of commit df57032
+(build/signoff/lpf3/faults/clean-spec), read from each run's log. Both drawn blocks
 (ccl3_core and bias_gen) are simulated from their extracted layouts (capacitance only) in every bench
 that includes them, and the conveyor, bank, gate and shifter leaves are netlists of the schematic inside
 them where they are not drawn. Each corner is judged at both temperature ends and both supply ends where
