@@ -1,0 +1,388 @@
+#!/usr/bin/env tclsh
+# Model agreement: parameters from the transistors at the run's corner, the model in Icarus, both compared.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches trimlib.tcl]
+source [file join $root benches modellib.tcl]
+
+# SETTINGS
+# Every code is compared, because the conveyors' lag weighs more at the high corners of the low codes
+# and the capacitance tables differ per code. The flat loss is read at code 4, as in the func bench.
+set codes {0 1 2 3 4 5 6 7}
+set tone_code 4
+set step_ps 2.0
+set record_ns 250
+set tone_ns 600
+set low_hz 1e6
+set high_hz 60e6
+
+proc need {name} {
+    if {![info exists ::env($name)] || $::env($name) eq {}} {
+        puts stderr "model: $name is not set; run this bench through signoff"
+        exit 2
+    }
+    return $::env($name)
+}
+
+proc read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc fail {message} {
+    puts stderr "model: $message"
+    exit 1
+}
+
+proc run {log args} {
+    if {[catch {exec {*}$args > $log 2>@1} message]} {
+        fail "[lindex $args 0] failed, see $log: $message"
+    }
+    return [read_file $log]
+}
+
+# Every figure of a log, or the bench stops
+proc figures {text names} {
+    set values {}
+    foreach name $names {
+        if {[catch {trim::figure $text $name} value]} {
+            fail $value
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+set header [read_file [need SIGNOFF_HEADER]]
+set netlist [need SIGNOFF_NETLIST]
+set folder [need SIGNOFF_DIR]
+set stdcells $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+if {[catch {trim::core_source [read_file $netlist]} source]} {
+    fail "$netlist: $source"
+}
+
+# BENCH SURROUNDINGS
+# The model takes the pin voltages, so the 10 Ohm driver and the 2 Ohm vcm source are shorted and the
+# response is read from inp. ngspice rebuilds the circuit on reset, so each change is made after it.
+set surroundings {
+alter rsrc = 1e-3
+alter rcm = 1e-3
+}
+
+# TRANSISTORS
+# The whole IP as trim.tcl simulates it, sequencer in reset, at each code
+write_file $folder/ladder.sp [string map [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root \
+        @STDCELLS@ $stdcells @CODES@ $codes @SURROUNDINGS@ $surroundings] {* model bench: transistor ladder
+@HEADER@
+.param code=4
+.include "@NETLIST@"
+.include "@STDCELLS@"
+.include "@ROOT@/spice/ccl_lpf3.spice"
+.include "@ROOT@/build/logic/tm_seq.spice"
+.include "@ROOT@/benches/fixture.spice"
+xdut inp out vcm ibias trim0 trim1 trim2 test_x test_y tm_en tm_step rst_n vdda vddd 0 ccl_lpf3
+vsrc src 0 dc 1.0 ac 1
+vrst rst_n 0 0
+ven tm_en 0 0
+vstep tm_step 0 0
+.control
+set num_threads=1
+@SURROUNDINGS@
+op
+let dc_n1 = v(xdut.n1)
+let dc_n2 = v(xdut.n2)
+let dc_out = v(out)
+let dc_x1 = v(xdut.x1)
+let dc_x2 = v(xdut.x2)
+let dc_x3 = v(xdut.x3)
+let dc_x4 = v(xdut.x4)
+let dc_inp = v(inp)
+let dc_vcm = v(vcm)
+echo "dc_n1 = $&dc_n1"
+echo "dc_n2 = $&dc_n2"
+echo "dc_out = $&dc_out"
+echo "dc_x1 = $&dc_x1"
+echo "dc_x2 = $&dc_x2"
+echo "dc_x3 = $&dc_x3"
+echo "dc_x4 = $&dc_x4"
+echo "dc_inp = $&dc_inp"
+echo "dc_vcm = $&dc_vcm"
+foreach code @CODES@
+  alterparam code = $code
+  reset
+@SURROUNDINGS@
+  ac dec 100 1meg 1g
+  let relative = vdb(out) - vdb(inp) - vdb(out)[0] + vdb(inp)[0]
+  meas ac corner when relative=-3.0103 fall=1
+  echo "f3db_code$code = $&corner"
+end
+.endc
+.end
+}]
+set log [run $folder/ladder.log ngspice -b $folder/ladder.sp]
+if {[catch {trim::check_core_kept $log $source} message]} {
+    fail $message
+}
+lassign [figures $log {dc_n1 dc_n2 dc_out dc_x1 dc_x2 dc_x3 dc_x4 dc_inp dc_vcm}] \
+    dc(n1) dc(n2) dc(out) dc(x1) dc(x2) dc(x3) dc(x4) dc(inp) dc(vcm)
+foreach code $codes {
+    set transistor($code) [expr {[lindex [figures $log f3db_code$code] 0] / 1e6}]
+}
+
+# BLOCK PARAMETERS
+# The ladder nodes are held at their operating point by sources, so each conveyor is measured in place
+# with its extracted wiring, its X resistor and its off test gates: one node driven at a time gives the
+# follower (X against Y), the Z current into the held node, and the node admittance. A current into
+# each X gives R_X, and one rppd of the core's size gives the X and load resistors.
+set drives {
+  alter vh1 acmag=0
+  alter vh2 acmag=0
+  alter vh3 acmag=0
+  alter vsrc acmag=0
+}
+write_file $folder/blocks.sp [string map [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root \
+        @CODES@ $codes @SURROUNDINGS@ $surroundings @DRIVES@ $drives @N1@ $dc(n1) @N2@ $dc(n2) \
+        @OUT@ $dc(out) @LOW@ $low_hz @HIGH@ $high_hz] {* model bench: conveyors, nodes and resistors in place
+@HEADER@
+.param code=4
+.include "@NETLIST@"
+.include "@ROOT@/spice/ccl3_core.spice"
+.include "@ROOT@/spice/test_mux.spice"
+.include "@ROOT@/benches/fixture.spice"
+xbias ibias vdda 0 vbp vcp vbn vcn bias_gen
+xcore inp out vcm trim0 trim1 trim2 vbp vcp vbn vcn n1 n2 x1 x2 x3 x4 vdda 0 ccl3_core
+xmux off off off off x1 n1 x2 out x3 n2 x4 n2 test_x test_y vdda vddd 0 test_mux
+voff off 0 0
+vsrc src 0 dc 1.0 ac 0
+vh1 n1 0 dc @N1@ ac 0
+vh2 n2 0 dc @N2@ ac 0
+vh3 out 0 dc @OUT@ ac 0
+ix1 0 x1 dc 0 ac 0
+ix2 0 x2 dc 0 ac 0
+ix3 0 x3 dc 0 ac 0
+ix4 0 x4 dc 0 ac 0
+vra ra 0 dc 1.0 ac 0
+xrref ra rb 0 rppd w=4u l=15.16u b=0 m=1
+vrb rb 0 dc 1.0
+.control
+set num_threads=1
+let omega = 2*pi*@HIGH@
+
+* NODE ADMITTANCE PER CODE
+* Index 0 is the low frequency, index 1 the high one; the next stage is taken off out
+foreach code @CODES@
+  alterparam code = $code
+  reset
+@SURROUNDINGS@
+  alter cload c=1e-18
+@DRIVES@
+  alter vh1 acmag=1
+  ac lin 2 @LOW@ @HIGH@
+  let y = -i(vh1)
+  let c = imag(y[1])/omega
+  echo "c1_code$code = $&c"
+@DRIVES@
+  alter vh2 acmag=1
+  ac lin 2 @LOW@ @HIGH@
+  let y = -i(vh2)
+  let c = imag(y[1])/omega
+  echo "c2_code$code = $&c"
+@DRIVES@
+  alter vh3 acmag=1
+  ac lin 2 @LOW@ @HIGH@
+  let y = -i(vh3)
+  let c = imag(y[1])/omega
+  echo "c3_code$code = $&c"
+end
+
+* CONVEYORS IN PLACE
+* Real and imaginary parts at both frequencies: follower fk = X/Y, Z current zk = i into the held Z node
+alterparam code = 4
+reset
+@SURROUNDINGS@
+alter cload c=1e-18
+@DRIVES@
+alter vh1 acmag=1
+ac lin 2 @LOW@ @HIGH@
+let f1 = v(x1)
+let z1 = i(vh2)
+let y1 = -i(vh1)
+@DRIVES@
+alter vh3 acmag=1
+ac lin 2 @LOW@ @HIGH@
+let f2 = v(x2)
+let z2 = i(vh2)
+let y3 = -i(vh3)
+@DRIVES@
+alter vh2 acmag=1
+ac lin 2 @LOW@ @HIGH@
+let f3 = v(x3)
+let z3 = i(vh3)
+let f4 = v(x4)
+let z4 = i(vh1)
+let y2 = -i(vh2)
+@DRIVES@
+alter vsrc acmag=1
+ac lin 2 @LOW@ @HIGH@
+let rs = 1/real(i(vh1)[0])
+echo "rs = $&rs"
+@DRIVES@
+alter ix1 acmag=1
+alter ix2 acmag=1
+alter ix3 acmag=1
+alter ix4 acmag=1
+ac lin 2 @LOW@ @HIGH@
+let x1 = v(x1)
+let x2 = v(x2)
+let x3 = v(x3)
+let x4 = v(x4)
+alter ix1 acmag=0
+alter ix2 acmag=0
+alter ix3 acmag=0
+alter ix4 acmag=0
+alter vra acmag=1
+ac lin 2 @LOW@ @HIGH@
+let rterm = 1/real(i(vrb)[0])
+echo "rterm = $&rterm"
+foreach name f1 f2 f3 f4 z1 z2 z3 z4 y1 y2 y3 x1 x2 x3 x4
+  let phasor = $name
+  let part = real(phasor[0])
+  echo "re_lo_$name = $&part"
+  let part = imag(phasor[0])
+  echo "im_lo_$name = $&part"
+  let part = real(phasor[1])
+  echo "re_hi_$name = $&part"
+  let part = imag(phasor[1])
+  echo "im_hi_$name = $&part"
+end
+.endc
+.end
+}]
+set log [run $folder/blocks.log ngspice -b $folder/blocks.sp]
+if {[catch {trim::check_core_kept $log $source} message]} {
+    fail $message
+}
+foreach name {f1 f2 f3 f4 z1 z2 z3 z4 y1 y2 y3 x1 x2 x3 x4} {
+    foreach part {re_lo im_lo re_hi im_hi} {
+        set measured($name,$part) [lindex [figures $log ${part}_$name] 0]
+    }
+}
+lassign [figures $log {rs rterm}] rs rterm
+foreach code $codes {
+    lassign [figures $log [list c1_code$code c2_code$code c3_code$code]] c1($code) c2($code) c3($code)
+}
+
+# FIT
+# Follower: gain and first-order lag from X/Y, gain taken back through the Ra divider with R_X.
+# Z: current gain against X/Ra at the low frequency, and the lead at the high one as the X capacitance
+# whose current Z copies. Node losses beyond the terminations go on the Z outputs that drive each node.
+set pi [expr {acos(-1)}]
+set omega [expr {2.0 * $pi * $high_hz}]
+set parameters {}
+lappend parameters rs $rs rl $rterm cload 1e-12 vdc_1 $dc(n1) vdc_2 $dc(n2) vdc_3 $dc(out)
+foreach node {1 2 3} name {c1 c2 c3} {
+    foreach code $codes {
+        lappend parameters ${name}_$code [set ${name}($code)]
+    }
+}
+set gz(4) [expr {$measured(y1,re_lo) - 1.0 / $rs}]
+set gz(3) [expr {$measured(y3,re_lo) - 1.0 / $rterm}]
+set gz(1) [expr {$measured(y2,re_lo) / 2.0}]
+set gz(2) $gz(1)
+array set y_node {1 n1 2 out 3 n2 4 n2}
+array set z_node {1 n2 2 n2 3 out 4 n1}
+foreach k {1 2 3 4} {
+    set follower_gain $measured(f$k,re_lo)
+    set follower_lag [expr {-atan2($measured(f$k,im_hi), $measured(f$k,re_hi))}]
+    set tau($k) [expr {tan($follower_lag) / $omega}]
+    set parallel $measured(x$k,re_lo)
+    set rx($k) [expr {1.0 / (1.0 / $parallel - 1.0 / $rterm)}]
+    set share [expr {$rterm / ($rterm + $rx($k))}]
+    set beta($k) [expr {$follower_gain / $share}]
+    set alpha($k) [expr {$measured(z$k,re_lo) * $rterm / $follower_gain}]
+
+    # Z current over alpha times X/Ra at the high frequency, ideally 1 + j w Cx Ra
+    set f_re $measured(f$k,re_hi)
+    set f_im $measured(f$k,im_hi)
+    set z_re [expr {$measured(z$k,re_hi) * $rterm / $alpha($k)}]
+    set z_im [expr {$measured(z$k,im_hi) * $rterm / $alpha($k)}]
+    set ratio_re [expr {($z_re * $f_re + $z_im * $f_im) / ($f_re * $f_re + $f_im * $f_im)}]
+    set ratio_im [expr {($z_im * $f_re - $z_re * $f_im) / ($f_re * $f_re + $f_im * $f_im)}]
+    set cx($k) [expr {$ratio_im / $ratio_re / ($omega * $rterm)}]
+
+    # Offsets that put the model on the measured operating point with inp = vcm = 1.0 V
+    set y0 $dc($y_node($k))
+    set x0 $dc(x$k)
+    set vos($k) [expr {($x0 - 1.0) / $share + 1.0 - $beta($k) * $y0}]
+    set base($k) [expr {$alpha($k) * ($x0 - 1.0) / $rterm - $gz($k) * ($dc($z_node($k)) - 1.0)}]
+
+    puts [format "u%d: follower %.3f deg lag, beta %.5f, R_X %.2f Ohm, alpha %+.4f, Cx %.1f fF, gz %.3g S" \
+              $k [expr {$follower_lag * 180.0 / $pi}] $beta($k) $rx($k) $alpha($k) [expr {$cx($k) * 1e15}] $gz($k)]
+}
+set iz0(4) [expr {-(1.0 - $dc(n1)) / $rs - $base(4)}]
+set iz0(3) [expr {($dc(out) - 1.0) / $rterm - $base(3)}]
+set iz0(1) [expr {-($base(1) + $base(2)) / 2.0}]
+set iz0(2) $iz0(1)
+foreach k {1 2 3 4} {
+    lappend parameters rterm_$k $rterm beta_$k $beta($k) tau_$k $tau($k) rx_$k $rx($k) cx_$k $cx($k) \
+        alpha_$k $alpha($k) gz_$k $gz($k) vos_$k $vos($k) iz0_$k $iz0($k)
+}
+set text "# ccl_lpf3 model parameters, corner $::env(SIGNOFF_CORNER), [need SIGNOFF_TEMP] C, [need SIGNOFF_VDD] V\n"
+foreach {name value} $parameters {
+    if {![string is double -strict $value]} {
+        fail "parameter $name: '$value' is not a number"
+    }
+    append text [format "%s %.9e\n" $name $value]
+}
+write_file $folder/ccl_lpf3.params $text
+puts "parameters = [expr {[llength $parameters] / 2}]"
+
+# MODEL
+run $folder/iverilog.log iverilog -g2012 -o $folder/model.vvp $root/model/ccl_lpf3.sv $root/benches/model_tb.sv
+proc model_run {name code mode length step} {
+    set record $::folder/$name.txt
+    run $::folder/$name.log vvp -n $::folder/model.vvp +ccl_lpf3_params=$::folder/ccl_lpf3.params \
+        +ccl_lpf3_step_ps=$step +mode=$mode +code=$code +record=$record +length_ns=$length
+    return [read_file $record]
+}
+
+set errors {}
+foreach code $codes {
+    if {[catch {model::f3db_mhz [model::samples [model_run step_code$code $code step $record_ns $step_ps]]} mhz]} {
+        fail "code $code: $mhz"
+    }
+    set model($code) $mhz
+    lappend errors $code [model::error_pct $mhz $transistor($code)]
+    puts [format "code %d: model %.3f MHz, transistors %.3f MHz, %+.3f %%" $code $mhz $transistor($code) \
+              [lindex $errors end]]
+}
+lassign [model::worst $errors] worst worst_error
+puts "worst_code = $worst"
+puts [format "model_f3db_mhz = %.4f" $model($worst)]
+puts [format "transistor_f3db_mhz = %.4f" $transistor($worst)]
+puts [format "f3db_err_pct = %.4f" [expr {abs($worst_error)}]]
+
+# STEP ERROR
+# The worst code again at a quarter of the step
+set quarter [expr {$step_ps / 4.0}]
+if {[catch {model::f3db_mhz [model::samples [model_run step_quarter $worst step $record_ns $quarter]]} fine]} {
+    fail "quarter step: $fine"
+}
+puts "step_ps = $step_ps"
+puts [format "model_f3db_quarter_step_mhz = %.4f" $fine]
+puts [format "step_err_pct = %.4f" [expr {100.0 * ($model($worst) / $fine - 1.0)}]]
+
+# FLAT LOSS
+# 10 MHz gain over five periods once the start has died away, as the func bench reads it
+if {[catch {model::tone_db [model::samples [model_run tone $tone_code tone $tone_ns $step_ps]] 10e6 100e-9 5} pass]} {
+    fail "tone: $pass"
+}
+puts [format "pass_db = %.4f" $pass]
