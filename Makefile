@@ -6,7 +6,7 @@ CONFIG := signoff/lpf3.toml
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic layout picture sim test clean rules between crossings
+.PHONY: all netlists logic layout picture sim test clean rules between crossings flow
 .DELETE_ON_ERROR:
 
 all: netlists logic layout sim
@@ -55,7 +55,7 @@ doc/ccl3_core_layout.png: build/layout/ccl3_core.gds layout/picture.py
 # TYPICAL-CORNER SIMULATION
 # The benches simulate the extracted core, so the layout comes first
 sim: netlists logic layout
-	signoff sim $(CONFIG) func --corner typical
+	signoff sim $(CONFIG) func --corner typical --samples 0
 
 # TESTS AND SIGN-OFF
 # Every configuration in signoff/ is run whole; only SIGNOFF PASS is signed off
@@ -70,6 +70,15 @@ test: netlists logic layout
 # LAYOUT RULES
 rules: layout
 	tclsh layout/rules.tcl build/layout/ccl3_core.gds
+
+# STOCK FLOW
+# ORFS places and routes tm_seq at its slow and fast corners into build/flow; the benches still
+# simulate the netlist of make logic
+FLOW_HOME ?= /opt/orfs/flow
+
+flow:
+	@mkdir -p build/flow
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(abspath build/flow) NUM_CORES=2 finish
 
 # SWEEPS
 # Long runs outside CI; each rewrites its table in sweeps/

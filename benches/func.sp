@@ -9,8 +9,8 @@ ccl_lpf3 function: test-mode session, then a 10 MHz tone through the whole circu
 xdut inp out vcm ibias trim0 trim1 trim2 test_x test_y tm_en tm_step rst_n vdda vddd 0 ccl_lpf3
 
 * TONE
-* 100 mV peak from 1.2 us, after the test-mode session has ended
-vsrc src 0 dc 1.0 sin(1.0 0.1 10meg 1.2u)
+* 100 mV peak from 0.8 us, after the test-mode session has ended
+vsrc src 0 dc 1.0 sin(1.0 0.1 10meg 0.8u)
 
 * TESTER SESSION
 * Reset, enter, four steps, then leave with tm_step idle
@@ -26,7 +26,7 @@ rstep steps tm_step 1k
 
 .control
 save v(out) v(src)
-tran 0.2n 2.2u 0 0.2n
+tran 0.5n 1.8u 0 0.5n
 
 * DFT OVER FIVE PERIODS
 let w = 2*pi*10e6
@@ -34,10 +34,10 @@ let oc = v(out)*cos(w*time)
 let os = v(out)*sin(w*time)
 let sc = v(src)*cos(w*time)
 let ss = v(src)*sin(w*time)
-meas tran out_cos integ oc from=1.7u to=2.2u
-meas tran out_sin integ os from=1.7u to=2.2u
-meas tran src_cos integ sc from=1.7u to=2.2u
-meas tran src_sin integ ss from=1.7u to=2.2u
+meas tran out_cos integ oc from=1.3u to=1.8u
+meas tran out_sin integ os from=1.3u to=1.8u
+meas tran src_cos integ sc from=1.3u to=1.8u
+meas tran src_sin integ ss from=1.3u to=1.8u
 let amp_out = sqrt(out_cos^2 + out_sin^2)
 let amp_src = sqrt(src_cos^2 + src_sin^2)
 let pass = 20*log10(amp_out/amp_src)

@@ -22,7 +22,9 @@ rstep steps tm_step 1k
 
 .control
 save v(test_x) v(test_y) v(xdut.x1) v(xdut.x2) v(xdut.x3) v(xdut.x4) v(xdut.n1) v(xdut.n2) v(out)
-* A 2 ns ceiling stalled on the drawn core at a step edge (timestep too small, fast, sample 3)
+* Tighter absolute tolerances than the kit's defaults, because fast samples stalled at tm_step
+* edges with "timestep too small" (doc/failures/offset-timestep.md)
+option abstol=1e-11 vntol=1e-5
 tran 1n 2.6u 0 1n
 
 * READ AND DIRECT VALUES
@@ -41,7 +43,8 @@ meas tran offset3 find direct3 at=1900n
 meas tran offset4 find direct4 at=2500n
 
 * WORST CONVEYOR
-let worst = 0
+* A failed meas leaves no vector, so the figure stays negative
+let worst = -1
 let error1 = abs(read1 - offset1)*1e3
 let error2 = abs(read2 - offset2)*1e3
 let error3 = abs(read3 - offset3)*1e3

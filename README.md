@@ -188,7 +188,15 @@ that failed is on the pending list (signoff/pending).
 ```
 make        # leaf netlists, the synthesised sequencer, the layout, and the func bench at the typical corner
 make test   # measurement tests, then signoff run on every configuration in signoff/
+make flow   # tm_seq through the stock OpenROAD flow at its slow and fast corners, into build/flow
 ```
+
+CI builds the netlists, the logic and the layout and then runs `make test`; it leaves out the typical
+func run of `make`, because `signoff run` repeats it.
+
+The real-number model (model/ccl_lpf3.sv) and the logic testbenches (benches/logic_tb.sv,
+benches/reset_tb.sv) run in Icarus by hand for now; their benches are not yet in signoff/lpf3.toml, and
+signoff/pending says what is missing.
 
 While designing, one bench runs at one corner with `signoff sim signoff/lpf3.toml BENCH --corner typical`.
 Project benches that gate no locked row are ccii, banks, switches, seq and powerup.
