@@ -1,9 +1,11 @@
 #!/usr/bin/env tclsh
-# Model agreement: parameters from the transistors at the run's corner, the model in Icarus, both compared.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches benchlib.tcl]
 source [file join $root benches trimlib.tcl]
 source [file join $root benches modellib.tcl]
+namespace import bench::*
+bench::init model
 
 # SETTINGS
 # Every code is compared, because the conveyors' lag weighs more at the high corners of the low codes
@@ -15,39 +17,7 @@ set record_ns 250
 set tone_ns 600
 set low_hz 1e6
 set high_hz 60e6
-
-proc need {name} {
-    if {![info exists ::env($name)] || $::env($name) eq {}} {
-        puts stderr "model: $name is not set; run this bench through signoff"
-        exit 2
-    }
-    return $::env($name)
-}
-
-proc read_file {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-proc fail {message} {
-    puts stderr "model: $message"
-    exit 1
-}
-
-proc run {log args} {
-    if {[catch {exec {*}$args > $log 2>@1} message]} {
-        fail "[lindex $args 0] failed, see $log: $message"
-    }
-    return [read_file $log]
-}
+set zlag_floor 20e-12
 
 # Every figure of a log, or the bench stops
 proc figures {text names} {
@@ -82,6 +52,7 @@ alter rcm = 1e-3
 write_file $folder/ladder.sp [string map [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root \
         @STDCELLS@ $stdcells @CODES@ $codes @SURROUNDINGS@ $surroundings] {* model bench: transistor ladder
 @HEADER@
+.option klu noopiter
 .param code=4
 .include "@NETLIST@"
 .include "@STDCELLS@"
@@ -119,7 +90,7 @@ foreach code @CODES@
   alterparam code = $code
   reset
 @SURROUNDINGS@
-  ac dec 100 1meg 1g
+  ac dec 100 1meg 300meg
   let relative = vdb(out) - vdb(inp) - vdb(out)[0] + vdb(inp)[0]
   meas ac corner when relative=-3.0103 fall=1
   echo "f3db_code$code = $&corner"
@@ -139,19 +110,51 @@ foreach code $codes {
 
 # BLOCK PARAMETERS
 # The ladder nodes are held at their operating point by sources, so each conveyor is measured in place
-# with its extracted wiring, its X resistor and its off test gates: one node driven at a time gives the
-# follower (X against Y), the Z current into the held node, and the node admittance. A current into
-# each X gives R_X, and one rppd of the core's size gives the X and load resistors.
-set drives {
-  alter vh1 acmag=0
-  alter vh2 acmag=0
-  alter vh3 acmag=0
-  alter vsrc acmag=0
+# with its extracted wiring, its X resistor and its off test gates. One node driven at a time gives the
+# node admittance, and at the flat-loss code also the followers (X against Y) and the Z currents into the
+# held nodes. A current into each X gives R_X, and one rppd of the core's size gives the X and load
+# resistors. Each AC run is echoed at once, because the next run starts a new plot.
+proc phasors {pairs} {
+    set lines {}
+    foreach {name expression} $pairs {
+        lappend lines "let phasor = $expression"
+        foreach {part index} {lo 0 hi 2} {
+            lappend lines "let part = real(phasor\[$index\])" "echo \"re_${part}_$name = \$&part\""
+            lappend lines "let part = imag(phasor\[$index\])" "echo \"im_${part}_$name = \$&part\""
+        }
+    }
+    return [join $lines \n]
 }
+
+proc drive {sources} {
+    set lines {}
+    foreach source {vh1 vh2 vh3 vsrc ix1 ix2 ix3 ix4 vra} {
+        lappend lines "alter $source acmag=[expr {$source in $sources ? 1 : 0}]"
+    }
+    lappend lines "ac lin 3 $::low_hz $::high_hz"
+    return [join $lines \n]
+}
+
+set control {}
+foreach code $codes {
+    append control "\n* CODE $code\nalterparam code = $code\nreset\n$surroundings\nalter cload c=1e-18\n"
+    if {$code == $tone_code} {
+        append control [drive vh1] \n [phasors {y1 -i(vh1) f1 v(x1) z1 i(vh2)}] \n
+        append control [drive {vh3 vsrc}] \n [phasors {y3 -i(vh3) f2 v(x2) z2 i(vh2) rs 1/i(vh1)}] \n
+        append control [drive vh2] \n [phasors {y2 -i(vh2) f3 v(x3) z3 i(vh3) f4 v(x4) z4 i(vh1)}] \n
+        append control [drive {ix1 ix2 ix3 ix4 vra}] \n \
+            [phasors {x1 v(x1) x2 v(x2) x3 v(x3) x4 v(x4) rterm 1/i(vrb)}] \n
+    } else {
+        append control [drive vh1] \n [phasors [list y1_code$code -i(vh1)]] \n
+        append control [drive vh3] \n [phasors [list y3_code$code -i(vh3)]] \n
+        append control [drive vh2] \n [phasors [list y2_code$code -i(vh2)]] \n
+    }
+}
+
 write_file $folder/blocks.sp [string map [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root \
-        @CODES@ $codes @SURROUNDINGS@ $surroundings @DRIVES@ $drives @N1@ $dc(n1) @N2@ $dc(n2) \
-        @OUT@ $dc(out) @LOW@ $low_hz @HIGH@ $high_hz] {* model bench: conveyors, nodes and resistors in place
+        @N1@ $dc(n1) @N2@ $dc(n2) @OUT@ $dc(out) @CONTROL@ $control] {* model bench: conveyors, nodes and resistors in place
 @HEADER@
+.option klu noopiter
 .param code=4
 .include "@NETLIST@"
 .include "@ROOT@/spice/ccl3_core.spice"
@@ -174,95 +177,7 @@ xrref ra rb 0 rppd w=4u l=15.16u b=0 m=1
 vrb rb 0 dc 1.0
 .control
 set num_threads=1
-let omega = 2*pi*@HIGH@
-
-* NODE ADMITTANCE PER CODE
-* Index 0 is the low frequency, index 1 the high one; the next stage is taken off out
-foreach code @CODES@
-  alterparam code = $code
-  reset
-@SURROUNDINGS@
-  alter cload c=1e-18
-@DRIVES@
-  alter vh1 acmag=1
-  ac lin 2 @LOW@ @HIGH@
-  let y = -i(vh1)
-  let c = imag(y[1])/omega
-  echo "c1_code$code = $&c"
-@DRIVES@
-  alter vh2 acmag=1
-  ac lin 2 @LOW@ @HIGH@
-  let y = -i(vh2)
-  let c = imag(y[1])/omega
-  echo "c2_code$code = $&c"
-@DRIVES@
-  alter vh3 acmag=1
-  ac lin 2 @LOW@ @HIGH@
-  let y = -i(vh3)
-  let c = imag(y[1])/omega
-  echo "c3_code$code = $&c"
-end
-
-* CONVEYORS IN PLACE
-* Real and imaginary parts at both frequencies: follower fk = X/Y, Z current zk = i into the held Z node
-alterparam code = 4
-reset
-@SURROUNDINGS@
-alter cload c=1e-18
-@DRIVES@
-alter vh1 acmag=1
-ac lin 2 @LOW@ @HIGH@
-let f1 = v(x1)
-let z1 = i(vh2)
-let y1 = -i(vh1)
-@DRIVES@
-alter vh3 acmag=1
-ac lin 2 @LOW@ @HIGH@
-let f2 = v(x2)
-let z2 = i(vh2)
-let y3 = -i(vh3)
-@DRIVES@
-alter vh2 acmag=1
-ac lin 2 @LOW@ @HIGH@
-let f3 = v(x3)
-let z3 = i(vh3)
-let f4 = v(x4)
-let z4 = i(vh1)
-let y2 = -i(vh2)
-@DRIVES@
-alter vsrc acmag=1
-ac lin 2 @LOW@ @HIGH@
-let rs = 1/real(i(vh1)[0])
-echo "rs = $&rs"
-@DRIVES@
-alter ix1 acmag=1
-alter ix2 acmag=1
-alter ix3 acmag=1
-alter ix4 acmag=1
-ac lin 2 @LOW@ @HIGH@
-let x1 = v(x1)
-let x2 = v(x2)
-let x3 = v(x3)
-let x4 = v(x4)
-alter ix1 acmag=0
-alter ix2 acmag=0
-alter ix3 acmag=0
-alter ix4 acmag=0
-alter vra acmag=1
-ac lin 2 @LOW@ @HIGH@
-let rterm = 1/real(i(vrb)[0])
-echo "rterm = $&rterm"
-foreach name f1 f2 f3 f4 z1 z2 z3 z4 y1 y2 y3 x1 x2 x3 x4
-  let phasor = $name
-  let part = real(phasor[0])
-  echo "re_lo_$name = $&part"
-  let part = imag(phasor[0])
-  echo "im_lo_$name = $&part"
-  let part = real(phasor[1])
-  echo "re_hi_$name = $&part"
-  let part = imag(phasor[1])
-  echo "im_hi_$name = $&part"
-end
+@CONTROL@
 .endc
 .end
 }]
@@ -270,14 +185,19 @@ set log [run $folder/blocks.log ngspice -b $folder/blocks.sp]
 if {[catch {trim::check_core_kept $log $source} message]} {
     fail $message
 }
-foreach name {f1 f2 f3 f4 z1 z2 z3 z4 y1 y2 y3 x1 x2 x3 x4} {
+foreach name {f1 f2 f3 f4 z1 z2 z3 z4 y1 y2 y3 x1 x2 x3 x4 rs rterm} {
     foreach part {re_lo im_lo re_hi im_hi} {
         set measured($name,$part) [lindex [figures $log ${part}_$name] 0]
     }
 }
-lassign [figures $log {rs rterm}] rs rterm
+set rs $measured(rs,re_lo)
+set rterm $measured(rterm,re_lo)
+set omega [expr {2.0 * acos(-1) * $high_hz}]
 foreach code $codes {
-    lassign [figures $log [list c1_code$code c2_code$code c3_code$code]] c1($code) c2($code) c3($code)
+    foreach node {1 2 3} {
+        set name [expr {$code == $tone_code ? "y$node" : "y${node}_code$code"}]
+        set c${node}($code) [expr {[lindex [figures $log im_hi_$name] 0] / $omega}]
+    }
 }
 
 # FIT
@@ -285,7 +205,6 @@ foreach code $codes {
 # Z: current gain against X/Ra at the low frequency, and the lead at the high one as the X capacitance
 # whose current Z copies. Node losses beyond the terminations go on the Z outputs that drive each node.
 set pi [expr {acos(-1)}]
-set omega [expr {2.0 * $pi * $high_hz}]
 set parameters {}
 lappend parameters rs $rs rl $rterm cload 1e-12 vdc_1 $dc(n1) vdc_2 $dc(n2) vdc_3 $dc(out)
 foreach node {1 2 3} name {c1 c2 c3} {
@@ -302,21 +221,29 @@ array set z_node {1 n2 2 n2 3 out 4 n1}
 foreach k {1 2 3 4} {
     set follower_gain $measured(f$k,re_lo)
     set follower_lag [expr {-atan2($measured(f$k,im_hi), $measured(f$k,re_hi))}]
-    set tau($k) [expr {tan($follower_lag) / $omega}]
+    set tau($k) [expr {2.0 * tan($follower_lag / 2.0) / $omega}]
     set parallel $measured(x$k,re_lo)
     set rx($k) [expr {1.0 / (1.0 / $parallel - 1.0 / $rterm)}]
     set share [expr {$rterm / ($rterm + $rx($k))}]
     set beta($k) [expr {$follower_gain / $share}]
     set alpha($k) [expr {$measured(z$k,re_lo) * $rterm / $follower_gain}]
 
-    # Z current over alpha times X/Ra at the high frequency, ideally 1 + j w Cx Ra
-    set f_re $measured(f$k,re_hi)
-    set f_im $measured(f$k,im_hi)
-    set z_re [expr {$measured(z$k,re_hi) * $rterm / $alpha($k)}]
-    set z_im [expr {$measured(z$k,im_hi) * $rterm / $alpha($k)}]
-    set ratio_re [expr {($z_re * $f_re + $z_im * $f_im) / ($f_re * $f_re + $f_im * $f_im)}]
-    set ratio_im [expr {($z_im * $f_re - $z_re * $f_im) / ($f_re * $f_re + $f_im * $f_im)}]
-    set cx($k) [expr {$ratio_im / $ratio_re / ($omega * $rterm)}]
+    # Z lead-lag: Z over alpha times the model's X/Ra at the high frequency is (1 + jw lead) / (1 + jw zlag).
+    # Where the fit asks for a Z lag shorter than the floor, the floor is taken and the lead keeps the phase.
+    set scale [expr {$rterm / ($alpha($k) * $follower_gain)}]
+    set z_re [expr {$measured(z$k,re_hi) * $scale}]
+    set z_im [expr {$measured(z$k,im_hi) * $scale}]
+    set ratio_re [expr {$z_re * cos($follower_lag) - $z_im * sin($follower_lag)}]
+    set ratio_im [expr {$z_re * sin($follower_lag) + $z_im * cos($follower_lag)}]
+    set zlag($k) [expr {$ratio_im != 0 ? ($ratio_re - 1.0) / ($omega * $ratio_im) : 0.0}]
+    if {$zlag($k) < $zlag_floor} {
+        set zlag($k) $zlag_floor
+        set phase [expr {atan2($ratio_im, $ratio_re) + atan($omega * $zlag($k))}]
+        set lead($k) [expr {tan($phase) / $omega}]
+        puts [format "u%d: Z lag held at the %.0f ps floor" $k [expr {$zlag_floor * 1e12}]]
+    } else {
+        set lead($k) [expr {($ratio_im + $omega * $zlag($k) * $ratio_re) / $omega}]
+    }
 
     # Offsets that put the model on the measured operating point with inp = vcm = 1.0 V
     set y0 $dc($y_node($k))
@@ -324,15 +251,16 @@ foreach k {1 2 3 4} {
     set vos($k) [expr {($x0 - 1.0) / $share + 1.0 - $beta($k) * $y0}]
     set base($k) [expr {$alpha($k) * ($x0 - 1.0) / $rterm - $gz($k) * ($dc($z_node($k)) - 1.0)}]
 
-    puts [format "u%d: follower %.3f deg lag, beta %.5f, R_X %.2f Ohm, alpha %+.4f, Cx %.1f fF, gz %.3g S" \
-              $k [expr {$follower_lag * 180.0 / $pi}] $beta($k) $rx($k) $alpha($k) [expr {$cx($k) * 1e15}] $gz($k)]
+    puts [format "u%d: follower %.3f deg lag, beta %.5f, R_X %.2f Ohm, alpha %+.4f, Z lead %.1f ps, Z lag %.1f ps, gz %.3g S" \
+              $k [expr {$follower_lag * 180.0 / $pi}] $beta($k) $rx($k) $alpha($k) [expr {$lead($k) * 1e12}] \
+              [expr {$zlag($k) * 1e12}] $gz($k)]
 }
 set iz0(4) [expr {-(1.0 - $dc(n1)) / $rs - $base(4)}]
 set iz0(3) [expr {($dc(out) - 1.0) / $rterm - $base(3)}]
 set iz0(1) [expr {-($base(1) + $base(2)) / 2.0}]
 set iz0(2) $iz0(1)
 foreach k {1 2 3 4} {
-    lappend parameters rterm_$k $rterm beta_$k $beta($k) tau_$k $tau($k) rx_$k $rx($k) cx_$k $cx($k) \
+    lappend parameters rterm_$k $rterm beta_$k $beta($k) tau_$k $tau($k) rx_$k $rx($k) lead_$k $lead($k) zlag_$k $zlag($k) \
         alpha_$k $alpha($k) gz_$k $gz($k) vos_$k $vos($k) iz0_$k $iz0($k)
 }
 set text "# ccl_lpf3 model parameters, corner $::env(SIGNOFF_CORNER), [need SIGNOFF_TEMP] C, [need SIGNOFF_VDD] V\n"

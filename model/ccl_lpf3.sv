@@ -19,9 +19,10 @@ module ccl_lpf3 (
     real vdc [1:3];                         // n1, n2, out at inp = vcm = 1.0 V
     real rterm [1:4];                       // Ra1, Ra2, Rb3, Rb4
     real beta [1:4];                        // Y-to-X voltage gain, unloaded
-    real tau [1:4];                         // follower lag, s
+    real tau [1:4];                         // follower delay, s
     real rx [1:4];                          // X output resistance
-    real cx [1:4];                          // X capacitance whose current Z copies
+    real lead [1:4];                        // Z lead time constant, s
+    real zlag [1:4];                        // Z lag time constant, s
     real alpha [1:4];                       // X-to-Z current gain, signed (-1 for ccii_neg)
     real gz [1:4];                          // Z output conductance
     real vos [1:4];                         // follower offset
@@ -69,7 +70,7 @@ module ccl_lpf3 (
         end
         for (int k = 1; k <= 4; k++) begin
             rterm[k] = UNSET;  beta[k] = UNSET;  tau[k] = UNSET;
-            rx[k] = UNSET;     cx[k] = UNSET;    alpha[k] = UNSET;
+            rx[k] = UNSET;     lead[k] = UNSET;  zlag[k] = UNSET;  alpha[k] = UNSET;
             gz[k] = UNSET;     vos[k] = UNSET;   iz0[k] = UNSET;
         end
 
@@ -105,7 +106,8 @@ module ccl_lpf3 (
             else if (stem == "beta") beta[index] = value;
             else if (stem == "tau") tau[index] = value;
             else if (stem == "rx") rx[index] = value;
-            else if (stem == "cx") cx[index] = value;
+            else if (stem == "lead") lead[index] = value;
+            else if (stem == "zlag") zlag[index] = value;
             else if (stem == "alpha") alpha[index] = value;
             else if (stem == "gz") gz[index] = value;
             else if (stem == "vos") vos[index] = value;
@@ -120,36 +122,42 @@ module ccl_lpf3 (
             missing |= c1[i] == UNSET || c2[i] == UNSET || c3[i] == UNSET;
         for (int k = 1; k <= 4; k++)
             missing |= rterm[k] == UNSET || beta[k] == UNSET || tau[k] == UNSET || rx[k] == UNSET
-                       || cx[k] == UNSET || alpha[k] == UNSET || gz[k] == UNSET || vos[k] == UNSET
+                       || lead[k] == UNSET || zlag[k] == UNSET || alpha[k] == UNSET || gz[k] == UNSET || vos[k] == UNSET
                        || iz0[k] == UNSET;
         if (missing)
             $fatal(1, "ccl_lpf3: %s does not set every parameter", path);
         for (int k = 1; k <= 4; k++)
-            if (tau[k] <= 0.0 || rterm[k] <= 0.0)
-                $fatal(1, "ccl_lpf3: conveyor u%0d needs a positive lag and X resistor", k);
+            if (tau[k] <= 0.0 || zlag[k] <= 0.0 || rterm[k] <= 0.0)
+                $fatal(1, "ccl_lpf3: conveyor u%0d needs positive time constants and X resistor", k);
     endtask
 
     // STATE
     real v1, v2, v3;                        // n1, n2, out
-    real follower [1:4];                    // lagged Y of each conveyor
+    real lagged [1:4];                      // follower all-pass state
+    real copied [1:4];                      // Z lead-lag state
     real y [1:4], x [1:4], iz [1:4];
 
     // CONVEYORS
-    // u1 Y=n1 Z=n2, u2 Y=out Z=n2, u3 Y=n2 Z=out, u4 Y=n2 Z=n1
-    real slope [1:4];
+    // u1 Y=n1 Z=n2, u2 Y=out Z=n2, u3 Y=n2 Z=out, u4 Y=n2 Z=n1.
+    // The follower's lag is the first-order all-pass (1 - s tau/2) / (1 + s tau/2), because the measured
+    // follower keeps its magnitude while its phase falls as a delay. Z copies the Ra current through the
+    // lead-lag (1 + s lead) / (1 + s zlag), which holds the X capacitance's current and the mirror's own
+    // rise with frequency.
+    real slope [1:4];                       // d lagged / dt
+    real rise [1:4];                        // d copied / dt
 
     task automatic conveyors();
         real z [1:4];
-        real share, ix, dx;
+        real share, ix;
         y[1] = v1;  y[2] = v3;  y[3] = v2;  y[4] = v2;
         z[1] = v2;  z[2] = v2;  z[3] = v3;  z[4] = v1;
         for (int k = 1; k <= 4; k++) begin
-            slope[k] = (y[k] - follower[k]) / tau[k];
             share = rterm[k] / (rterm[k] + rx[k]);
-            x[k] = vcm + share * (vos[k] + beta[k] * follower[k] - vcm);
-            dx = share * beta[k] * slope[k];
-            ix = (x[k] - vcm) / rterm[k] + cx[k] * dx;
-            iz[k] = alpha[k] * ix + iz0[k] - gz[k] * (z[k] - vcm);
+            slope[k] = 2.0 * (y[k] - lagged[k]) / tau[k];
+            x[k] = vcm + share * (vos[k] - vcm + beta[k] * (2.0 * lagged[k] - y[k]));
+            ix = (x[k] - vcm) / rterm[k];
+            rise[k] = (ix - copied[k]) / zlag[k];
+            iz[k] = alpha[k] * (copied[k] + lead[k] * rise[k]) + iz0[k] - gz[k] * (z[k] - vcm);
         end
     endtask
 
@@ -172,9 +180,10 @@ module ccl_lpf3 (
     endtask
 
     // LADDER
-    // Forward Euler at a fixed step; the step error is measured by the model bench at a quarter step
+    // Forward Euler at a fixed step; the model bench measures the step error at a quarter step
     real dt, cap1, cap2, cap3;
     int code;
+    bit started = 0;
 
     initial begin
         string path;
@@ -187,14 +196,24 @@ module ccl_lpf3 (
         v1 = vdc[1];
         v2 = vdc[2];
         v3 = vdc[3];
-        follower[1] = v1;  follower[2] = v3;  follower[3] = v2;  follower[4] = v2;
+        lagged[1] = v1;  lagged[2] = v3;  lagged[3] = v2;  lagged[4] = v2;
+        for (int k = 1; k <= 4; k++)
+            copied[k] = 0.0;
         out = v3;
-        conveyors();
-        test_pins();
+        test_x = 0.0;
+        test_y = 0.0;
+
+        // The Z state starts on its DC value once the bench has set vcm
         forever begin
             #(step_ps);
             if ($isunknown(trim))
                 $fatal(1, "ccl_lpf3: trim is %b, a floating trim pin has no capacitance", trim);
+            if (!started) begin
+                conveyors();
+                for (int k = 1; k <= 4; k++)
+                    copied[k] = (x[k] - vcm) / rterm[k];
+                started = 1;
+            end
             code = trim;
             cap1 = c1[code];
             cap2 = c2[code];
@@ -203,8 +222,10 @@ module ccl_lpf3 (
             v1 += dt * ((inp - v1) / rs + iz[4]) / cap1;
             v2 += dt * (iz[1] + iz[2]) / cap2;
             v3 += dt * (iz[3] + (vcm - v3) / rl) / cap3;
-            for (int k = 1; k <= 4; k++)
-                follower[k] += dt * slope[k];
+            for (int k = 1; k <= 4; k++) begin
+                lagged[k] += dt * slope[k];
+                copied[k] += dt * rise[k];
+            end
             out = v3;
             test_pins();
         end
