@@ -28,13 +28,7 @@ module logic_tb;
     localparam real sample_offset = 0.0003; // ns
     real model_step;
 
-    int checks = 0;
-    int failures = 0;
-
-    task automatic fail(string message);
-        failures++;
-        $display("FAIL at %0.3f ns: %s", $realtime, message);
-    endtask
+    `include "tm_checks.svh"
 
     // TONE AT INP
     // The three ladder nodes then differ in amplitude and phase, so the Y pins tell u1, u2 and u3 apart
@@ -57,12 +51,6 @@ module logic_tb;
     endfunction
 
     // CHECKS
-    task automatic expect_sel(logic [3:0] expected, string when);
-        checks++;
-        if (sel !== expected)
-            fail($sformatf("%s: sel is %b, expected %b", when, sel, expected));
-    endtask
-
     task automatic expect_pins_idle(string when);
         checks++;
         if (test_x != 0.0 || test_y != 0.0)
@@ -103,9 +91,7 @@ module logic_tb;
 
     // Rising edge at once, then the selection and the pins for the rest of the step period
     task automatic step_and_expect(logic [3:0] expected, string when);
-        tm_step = 1'b1;
-        #(model_step);
-        expect_sel(expected, when);
+        rise_and_expect(expected, model_step, when);
         if (expected == 4'b0000) begin
             expect_pins_idle(when);
             #(step_high - model_step);
@@ -180,14 +166,7 @@ module logic_tb;
         #(100.0);
         step_and_expect(4'b0001, "first step after reset in test mode");
 
-        $display("logic_tb: %0d checks, %0d failures", checks, failures);
-        $finish;
-    end
-
-    // WATCHDOG
-    initial begin
-        #(100000.0);
-        $fatal(1, "logic_tb: the sequence did not finish");
+        report_and_finish("logic_tb");
     end
 
 endmodule

@@ -14,14 +14,9 @@ module reset_tb;
     localparam real step_high = 20.0;       // ns
     localparam real settle = 1.0;           // ns
 
-    int checks = 0;
-    int failures = 0;
     bit reset_seen = 1'b0;
 
-    task automatic fail(string message);
-        failures++;
-        $display("FAIL at %0.3f ns: %s", $realtime, message);
-    endtask
+    `include "tm_checks.svh"
 
     // NO UNKNOWN AFTER RESET
     always @(sel) begin
@@ -32,16 +27,8 @@ module reset_tb;
         end
     end
 
-    task automatic expect_sel(logic [3:0] expected, string when);
-        checks++;
-        if (sel !== expected)
-            fail($sformatf("%s: sel is %b, expected %b", when, sel, expected));
-    endtask
-
     task automatic step_and_expect(logic [3:0] expected, string when);
-        tm_step = 1'b1;
-        #(settle);
-        expect_sel(expected, when);
+        rise_and_expect(expected, settle, when);
         #(step_high - settle);
         tm_step = 1'b0;
         #(step_period - step_high);
@@ -94,14 +81,7 @@ module reset_tb;
         #(50.0);
         step_and_expect(4'b0001, "first step after re-enable");
 
-        $display("reset_tb: %0d checks, %0d failures", checks, failures);
-        $finish;
-    end
-
-    // WATCHDOG
-    initial begin
-        #(100000.0);
-        $fatal(1, "reset_tb: the sequence did not finish");
+        report_and_finish("reset_tb");
     end
 
 endmodule
