@@ -127,7 +127,7 @@ the row asks for them, and the worst value is shown.
 | function | -6.52 to -5.52 dB | -6.08 to -6.12 | -6.07 to -6.12 | -6.09 to -6.12 | extracted core | met |
 | stab_pm | at least 45 deg | 56.3 | 59.5 | 53.7 | extracted core | met |
 | model_f3db | at most 3 % | | | | | open: model not built |
-| logic_bench | 0 failures | | | | | open: logic bench not built |
+| logic_bench | 0 failures | | | | | built after this run (Build and test) |
 | flow_violations | 0 | | | | | open: flow not built |
 | flow_slack | at least 0 ns | | | | | open: flow not built |
 
@@ -180,8 +180,9 @@ passives and 105 C, which is listed in signoff/pending.
 
 ## Build and test
 
-The project needs the IHP SG13G2 kit under PDK_ROOT, ngspice, xschem, Yosys, tclsh with tcllib, and the
-sign-off tool `signoff`, which judges every row of the specification and is not part of this project.
+The project needs the IHP SG13G2 kit under PDK_ROOT, ngspice, xschem, Yosys, Icarus Verilog 13, tclsh
+with tcllib, and the sign-off tool `signoff`, which judges every row of the specification and is not part
+of this project.
 Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything
 that failed is on the pending list (signoff/pending).
 
@@ -194,9 +195,13 @@ make flow   # tm_seq through the stock OpenROAD flow at its slow and fast corner
 CI builds the netlists, the logic and the layout and then runs `make test`; it leaves out the typical
 func run of `make`, because `signoff run` repeats it.
 
-The real-number model (model/ccl_lpf3.sv) and the logic testbenches (benches/logic_tb.sv,
-benches/reset_tb.sv) run in Icarus by hand for now; their benches are not yet in signoff/lpf3.toml, and
-signoff/pending says what is missing.
+The logic bench (benches/logic.tcl) runs two Icarus testbenches once, with no corner. logic_tb steps
+tm_seq's RTL through the test-mode sequence around the real-number model and checks which conveyor
+reaches the test pins, and reset_tb resets the gate netlist build/logic/tm_seq.v and fails on any
+unknown output. Their failures add up to logic.failures. `signoff sim signoff/lpf3.toml logic --corner
+typical` gives 0 failures over 978 and 36 checks (commit 3dfa3a4), and the ring-wrap fault
+(tests/faults/tm_seq_ring_wrap.patch, applied to a copy and rebuilt with `make logic`) gives 13. The
+model bench is not yet in signoff/lpf3.toml, and signoff/pending says what is missing.
 
 While designing, one bench runs at one corner with `signoff sim signoff/lpf3.toml BENCH --corner typical`.
 Project benches that gate no locked row are ccii, banks, switches, seq and powerup.
@@ -207,4 +212,4 @@ signoff/pending lists every row that is not met, every part of the specification
 and every figure of the plan that is still short. The conveyors are the main one: their follower lags
 11 to 13 deg at 60 MHz against 4 deg after three recorded attempts, so the corner drifts up to +3.9 %
 over temperature and peaks 0.3 dB at the fast corner, though the corner row holds at every point. The
-real-number model, the logic bench and flow, and the datasheet are the next issue's work.
+real-number model's bench, the logic flow and the datasheet are the next issue's work.
