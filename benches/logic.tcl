@@ -52,8 +52,8 @@ if {[catch {logic::offsets [read_file $root/model/ccl_lpf3_typical.params] {1e-3
 write_file $folder/ccl_lpf3.params $params
 
 # SEQUENCE ON THE RTL AND THE MODEL
-# The model's 10 ps step coarsens only the ladder waveforms, which no check compares with a
-# circuit, and runs five times faster than its default 2 ps.
+# A 10 ps model step runs about five times faster than the default 2 ps. It coarsens only the
+# ladder waveforms, which no check compares with the circuit.
 run $folder/logic_tb_compile.log iverilog -g2012 -I $root/benches -o $folder/logic_tb.vvp \
     $root/benches/logic_tb.sv $root/rtl/tm_seq.sv $root/model/ccl_lpf3.sv
 set logic_log [run $folder/logic_tb.log vvp -n $folder/logic_tb.vvp \
