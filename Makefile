@@ -2,6 +2,8 @@ PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/lpf3.toml
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/tm_seq/base
 
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
@@ -23,11 +25,16 @@ clean:
 	rm -rf build
 
 # TEST-MODE LOGIC
+# The benches simulate the routed netlist of the stock flow, so the flow runs first
 logic: build/logic/tm_seq.spice
 
-build/logic/tm_seq.spice: rtl/tm_seq.sv flow/synth.tcl
+build/logic/tm_seq.v: $(FLOW_RESULTS)/6_final.odb
 	@mkdir -p $(@D)
-	TMPDIR=/tmp yosys -q -c flow/synth.tcl
+	openroad -no_init -no_splash -threads 1 -exit flow/netlist.tcl
+	@test -s $@
+
+build/logic/tm_seq.spice: build/logic/tm_seq.v
+	TMPDIR=/tmp yosys -q -c flow/spice.tcl
 	@test -s $@
 
 # LAYOUT
@@ -72,13 +79,15 @@ rules: layout
 	tclsh layout/rules.tcl build/layout/ccl3_core.gds
 
 # STOCK FLOW
-# ORFS places and routes tm_seq at its slow and fast corners into build/flow; the benches still
-# simulate the netlist of make logic
-FLOW_HOME ?= /opt/orfs/flow
+# ORFS places and routes tm_seq at its slow and fast corners into build/flow. Any change to the RTL or
+# to flow/ starts it again from an empty folder, because ORFS itself does not track its scripts.
+flow: $(FLOW_RESULTS)/6_final.odb
 
-flow:
+$(FLOW_RESULTS)/6_final.odb: rtl/tm_seq.sv $(wildcard flow/*)
+	rm -rf build/flow
 	@mkdir -p build/flow
 	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(abspath build/flow) NUM_CORES=2 finish
+	@test -s $@
 
 # SWEEPS
 # Long runs outside CI; each rewrites its table in sweeps/
