@@ -48,7 +48,7 @@ out is (V1 - V3)/(s C2 Ra Rb), which is the inductor L2 = C2 Ra Rb.
 | tgate, lvl_shift | xschem leaves | xschem/tgate.sch, xschem/lvl_shift.sch |
 | ccl3_core, test_mux, ccl_lpf3 | SPICE | spice/ |
 | ccl3_core, bias_gen | drawn from the kit's Magic generators | layout/ccl3_core.tcl |
-| tm_seq | SystemVerilog, synthesised to sg13g2_stdcell | rtl/tm_seq.sv, flow/synth.tcl |
+| tm_seq | SystemVerilog, placed and routed in sg13g2_stdcell by the stock OpenROAD flow | rtl/tm_seq.sv, flow/ |
 
 The ladder capacitors have the lossless values, Cn = 2.65, 5.3 and 2.65 pF. Code k gives
 (0.700 + 0.0857 k) Cn at each node, node parasitics and the 1 pF next stage included. The trim search runs
@@ -128,8 +128,8 @@ the row asks for them, and the worst value is shown.
 | stab_pm | at least 45 deg | 56.3 | 59.5 | 53.7 | extracted core | met |
 | model_f3db | at most 3 % | | | | | open: model not built |
 | logic_bench | 0 failures | | | | | open: logic bench not built |
-| flow_violations | 0 | | | | | open: flow not built |
-| flow_slack | at least 0 ns | | | | | open: flow not built |
+| flow_violations | 0 | 0 | | | routed tm_seq | met (see Test-mode logic) |
+| flow_slack | at least 0 ns | 0.184 | | | routed tm_seq | met (see Test-mode logic) |
 
 The trim code is the same at both supplies and both temperatures of each corner, and the corner moves
 from its 27 C value by the drift shown:
@@ -178,18 +178,50 @@ and power-up figure holds. The conveyors miss what they miss at the sign-off cor
 follower error, net Z lag), and ccii_neg's Z current error reaches -1.47 % against 1 % at ss MOS with bcs
 passives and 105 C, which is listed in signoff/pending.
 
+## Test-mode logic
+
+tm_seq is placed and routed by the stock OpenROAD flow with the settings in flow/config.mk, and the
+tester's 100 ns step is constrained in flow/constraint.sdc. The flow repairs timing at the stdcells' slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) corners together, from the Liberty copies of its platform
+(revision 0.1.3). The flow bench (benches/flow.tcl) counts the router's DRC markers and the antenna
+violations of the routed design. It then times the design again from its extracted parasitics
+(6_final.spef), one corner at a time with the kit's own Liberty (revision 0.1.4), derated by 0.95 early
+and 1.05 late. The figures below come from `make logic` and
+`signoff sim signoff/lpf3.toml flow --corner typical` on commit 93ffabd.
+
+| figure | value |
+|---|---|
+| cells, fill left out | 19: 4 flops, 2 gates, 3 clock buffers, 4 hold delays, 6 port buffers |
+| cell area | 357 um2 |
+| core | 59.5 x 56.7 um (3375 um2) in a 95 x 95 um die |
+| routing DRC and antenna violations | 0 and 0 |
+| setup slack, slow and fast | 9.41 and 9.64 ns |
+| hold slack, slow and fast | 0.72 and 0.18 ns |
+| flow run time | 42 s on two threads |
+
+The worst setup slack is the recovery of the flops' clear, since the SDC launches rst_n and tm_en 40 ns
+after the falling step edge. The worst hold slack is the ring's own shift at the fast corner, which the
+flow has padded with the four delay cells.
+
 ## Build and test
 
-The project needs the IHP SG13G2 kit under PDK_ROOT, ngspice, xschem, Yosys, tclsh with tcllib, and the
-sign-off tool `signoff`, which judges every row of the specification and is not part of this project.
+The project needs the IHP SG13G2 kit under PDK_ROOT, ngspice, xschem, Yosys, OpenROAD with the
+OpenROAD flow scripts (FLOW_HOME, /opt/orfs/flow by default), tclsh with tcllib, and the sign-off tool
+`signoff`, which judges every row of the specification and is not part of this project.
 Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything
 that failed is on the pending list (signoff/pending).
 
 ```
-make        # leaf netlists, the synthesised sequencer, the layout, and the func bench at the typical corner
+make        # leaf netlists, the routed sequencer, the layout, and the func bench at the typical corner
 make test   # measurement tests, then signoff run on every configuration in signoff/
-make flow   # tm_seq through the stock OpenROAD flow at its slow and fast corners, into build/flow
+make logic  # tm_seq through the stock OpenROAD flow into build/flow, then its netlists into build/logic
 ```
+
+`make logic` runs the flow only when rtl/tm_seq.sv or a file in flow/ has changed, and then starts it from
+an empty build/flow. The netlists of build/logic are the flow's routed design, so every bench simulates
+the clock buffers and hold delays that the flow added. Fill cells, which hold no transistors, are left
+out. The flow bench reads build/flow as `make logic` left it, and it fails when the results are older
+than the RTL or any file in flow/.
 
 CI builds the netlists, the logic and the layout and then runs `make test`; it leaves out the typical
 func run of `make`, because `signoff run` repeats it.
@@ -207,4 +239,4 @@ signoff/pending lists every row that is not met, every part of the specification
 and every figure of the plan that is still short. The conveyors are the main one: their follower lags
 11 to 13 deg at 60 MHz against 4 deg after three recorded attempts, so the corner drifts up to +3.9 %
 over temperature and peaks 0.3 dB at the fast corner, though the corner row holds at every point. The
-real-number model, the logic bench and flow, and the datasheet are the next issue's work.
+real-number model, the logic bench and the datasheet are the next issue's work.
