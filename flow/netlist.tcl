@@ -46,7 +46,7 @@ set flow_netlist $out/tm_seq.flow.v
 write_verilog -remove_cells $empty $flow_netlist
 
 # PORT ORDER OF THE RTL
-# The flow lists the ports alphabetically; the testbenches and the SPICE subcircuit keep the RTL's order.
+# The flow writes its ports as rst_n, tm_en, tm_step, sel; the testbenches and the SPICE subcircuit keep the RTL's order.
 set handle [open $flow_netlist r]
 set netlist [read $handle]
 close $handle
