@@ -8,7 +8,7 @@ FLOW_RESULTS := build/flow/results/ihp-sg13g2/tm_seq/base
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic layout picture sim test clean rules between crossings flow
+.PHONY: all netlists logic layout picture sim test clean rules between crossings flow records
 .DELETE_ON_ERROR:
 
 all: netlists logic layout sim
@@ -96,3 +96,7 @@ between: netlists logic
 
 crossings: netlists logic
 	tclsh sweeps/crossings.tcl
+
+# The model fitted at the three corners: its parameter files in model/ and its records in doc/data/
+records: netlists logic layout
+	tclsh sweeps/records.tcl
