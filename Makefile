@@ -6,7 +6,7 @@ CONFIG := signoff/lpf3.toml
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic layout picture sim test clean rules between crossings flow
+.PHONY: all netlists logic layout picture sim test clean rules between crossings curves plots flow
 .DELETE_ON_ERROR:
 
 all: netlists logic layout sim
@@ -87,3 +87,11 @@ between: netlists logic
 
 crossings: netlists logic
 	tclsh sweeps/crossings.tcl
+
+# DATASHEET CURVES
+# Trim table, magnitude and corner against temperature on the extracted core, into doc/data; plots from them
+curves: netlists logic layout
+	tclsh sweeps/curves.tcl
+
+plots:
+	tclsh doc/plots.tcl
