@@ -8,7 +8,7 @@ FLOW_RESULTS := build/flow/results/ihp-sg13g2/tm_seq/base
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic layout picture sim test clean rules between crossings flow records
+.PHONY: all netlists logic layout picture sim test clean rules between crossings curves plots records flow
 .DELETE_ON_ERROR:
 
 all: netlists logic layout sim
@@ -100,3 +100,11 @@ crossings: netlists logic
 # The model fitted at the three corners: its parameter files in model/ and its records in doc/data/
 records: netlists logic layout
 	tclsh sweeps/records.tcl
+
+# DATASHEET CURVES
+# Trim table, magnitude and corner against temperature on the extracted core, into doc/data; plots from them
+curves: netlists logic layout
+	tclsh sweeps/curves.tcl
+
+plots:
+	tclsh doc/plots.tcl
