@@ -201,9 +201,9 @@ foreach code $codes {
 }
 
 # FIT
-# Follower: gain and first-order lag from X/Y, gain taken back through the Ra divider with R_X.
-# Z: current gain against X/Ra at the low frequency, and the lead at the high one as the X capacitance
-# whose current Z copies. Node losses beyond the terminations go on the Z outputs that drive each node.
+# Follower: gain from X/Y taken back through the Ra divider with R_X, and the all-pass delay from its
+# phase. Z: current gain against X/Ra at the low frequency, and the lead-lag from Z against the model's
+# X at the high one. Node losses beyond the terminations go on the Z outputs that drive each node.
 set pi [expr {acos(-1)}]
 set parameters {}
 lappend parameters rs $rs rl $rterm cload 1e-12 vdc_1 $dc(n1) vdc_2 $dc(n2) vdc_3 $dc(out)
@@ -221,7 +221,9 @@ array set z_node {1 n2 2 n2 3 out 4 n1}
 foreach k {1 2 3 4} {
     set follower_gain $measured(f$k,re_lo)
     set follower_lag [expr {-atan2($measured(f$k,im_hi), $measured(f$k,re_hi))}]
-    set tau($k) [expr {2.0 * tan($follower_lag / 2.0) / $omega}]
+    if {[catch {model::allpass_tau $follower_lag $omega} tau($k)]} {
+        fail "u$k: $tau($k)"
+    }
     set parallel $measured(x$k,re_lo)
     set rx($k) [expr {1.0 / (1.0 / $parallel - 1.0 / $rterm)}]
     set share [expr {$rterm / ($rterm + $rx($k))}]
@@ -235,14 +237,12 @@ foreach k {1 2 3 4} {
     set z_im [expr {$measured(z$k,im_hi) * $scale}]
     set ratio_re [expr {$z_re * cos($follower_lag) - $z_im * sin($follower_lag)}]
     set ratio_im [expr {$z_re * sin($follower_lag) + $z_im * cos($follower_lag)}]
-    set zlag($k) [expr {$ratio_im != 0 ? ($ratio_re - 1.0) / ($omega * $ratio_im) : 0.0}]
-    if {$zlag($k) < $zlag_floor} {
-        set zlag($k) $zlag_floor
-        set phase [expr {atan2($ratio_im, $ratio_re) + atan($omega * $zlag($k))}]
-        set lead($k) [expr {tan($phase) / $omega}]
+    if {[catch {model::lead_lag $ratio_re $ratio_im $omega $zlag_floor} fit]} {
+        fail "u$k: $fit"
+    }
+    lassign $fit lead($k) zlag($k) floored
+    if {$floored} {
         puts [format "u%d: Z lag held at the %.0f ps floor" $k [expr {$zlag_floor * 1e12}]]
-    } else {
-        set lead($k) [expr {($ratio_im + $omega * $zlag($k) * $ratio_re) / $omega}]
     }
 
     # Offsets that put the model on the measured operating point with inp = vcm = 1.0 V

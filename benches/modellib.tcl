@@ -123,6 +123,10 @@ proc model::f3db_mhz {rows} {
 # Output against input at one frequency over whole periods from a start time, in dB
 proc model::tone_db {rows hertz from periods} {
     set to [expr {$from + $periods / $hertz}]
+    set spacing [expr {[lindex $rows 1 0] - [lindex $rows 0 0]}]
+    if {[lindex $rows end 0] < $to - 1.5 * $spacing} {
+        error "tone: the record ends at [lindex $rows end 0] s, before the window's end at $to s"
+    }
     set times {}
     set inputs {}
     set outputs {}
@@ -167,4 +171,31 @@ proc model::worst {errors} {
         error "no code was compared"
     }
     return [list $worst $worst_error]
+}
+
+# FIT
+# Delay of the first-order all-pass (1 - s tau/2) / (1 + s tau/2) whose phase at omega is -lag
+proc model::allpass_tau {lag omega} {
+    if {$lag <= 0 || $lag >= acos(-1)} {
+        error "follower lag of [format %.4g [expr {$lag * 180.0 / acos(-1)}]] deg is outside 0 to 180 deg"
+    }
+    return [expr {2.0 * tan($lag / 2.0) / $omega}]
+}
+
+# Lead and lag time constants of (1 + s lead) / (1 + s lag) that equal ratio at omega. Where the ratio asks
+# for a lag shorter than floor, the floor is taken and the lead keeps the phase alone; the third element
+# says whether that happened.
+proc model::lead_lag {ratio_re ratio_im omega floor} {
+    if {$ratio_re <= 0} {
+        error "Z ratio [format %.4g $ratio_re]%+.4gj has no positive real part" $ratio_im
+    }
+    set lag [expr {$ratio_im != 0 ? ($ratio_re - 1.0) / ($omega * $ratio_im) : 0.0}]
+    if {$lag >= $floor} {
+        return [list [expr {($ratio_im + $omega * $lag * $ratio_re) / $omega}] $lag 0]
+    }
+    set phase [expr {atan2($ratio_im, $ratio_re) + atan($omega * $floor)}]
+    if {abs($phase) >= acos(-1) / 2.0} {
+        error "Z ratio needs a lead phase of [format %.1f [expr {$phase * 180.0 / acos(-1)}]] deg"
+    }
+    return [list [expr {tan($phase) / $omega}] $floor 1]
 }
