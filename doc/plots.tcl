@@ -148,8 +148,8 @@ set ylabel '-3 dB corner (MHz)'
 set xrange \[-0.3:7.3\]
 set xtics 1
 set key top right font ',8'
-set arrow 1 from -0.3,60 to 7.3,60 nohead dt 2 lc rgb '#404040'
-set label 1 '60 MHz target' at 0.1,62.5 font ',8'
+set arrow 1 from -0.3,59.52 to 7.3,59.52 nohead dt 2 lc rgb '#404040'
+set label 1 'search target 59.52 MHz' at 0.1,62.5 font ',8'
 plot [join $curves {, }]
 "
 puts "wrote $output"
