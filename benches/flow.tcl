@@ -2,33 +2,11 @@
 # Routing and antenna violations of the routed tm_seq, and its worst slack with each corner timed alone.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches benchlib.tcl]
 source [file join $root benches flowlib.tcl]
 
-proc need {name} {
-    if {![info exists ::env($name)] || $::env($name) eq {}} {
-        puts stderr "flow: $name is not set; run this bench through signoff"
-        exit 2
-    }
-    return $::env($name)
-}
-
-proc read_file {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-proc fail {message} {
-    puts stderr "flow: $message"
-    exit 1
-}
+namespace import bench::fail bench::need bench::read_file bench::write_file
+bench::init flow
 
 set folder [need SIGNOFF_DIR]
 if {![info exists env(PDK_ROOT)]} {

@@ -2,33 +2,18 @@
 # Test-mode logic: the sequence around tm_seq and the model, and the reset test of the gate netlist.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches benchlib.tcl]
 source [file join $root benches logiclib.tcl]
 
-proc fail {message} {
-    puts stderr "logic: $message"
-    exit 1
-}
+namespace import bench::fail bench::write_file bench::run
+bench::init logic
 
+# A file that cannot be read stops the bench with its reason
 proc read_file {path} {
-    if {[catch {open $path} channel]} {
-        fail $channel
+    if {[catch {bench::read_file $path} text]} {
+        fail $text
     }
-    set text [read $channel]
-    close $channel
     return $text
-}
-
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-proc run {log args} {
-    if {[catch {exec {*}$args > $log 2>@1} message]} {
-        fail "[file tail [lindex $args 0]] failed, see $log: $message"
-    }
-    return [read_file $log]
 }
 
 if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq {}} {

@@ -2,7 +2,10 @@
 # Trim search at 27 C and 3.3 V for the run's process corner, then the response at the run's own conditions.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches benchlib.tcl]
 source [file join $root benches trimlib.tcl]
+namespace import bench::need bench::read_file bench::write_file
+bench::init trim
 
 # SEARCH SETTINGS
 # The target sits below 60 MHz by the mean of the typical corner's drift to its 0 C and 105 C ends
@@ -24,33 +27,8 @@ if {$argv ne {}} {
     set typed [lindex $argv 1]
 }
 
-proc need {name} {
-    if {![info exists ::env($name)] || $::env($name) eq {}} {
-        puts stderr "trim: $name is not set; run this bench through signoff"
-        exit 2
-    }
-    return $::env($name)
-}
-
-proc read_file {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 proc run_ngspice {deck log} {
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        puts stderr "trim: ngspice failed on $deck: $message"
-        exit 1
-    }
-    return [read_file $log]
+    return [bench::run $log ngspice -b $deck]
 }
 
 proc fail {message log} {

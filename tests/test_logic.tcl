@@ -52,7 +52,7 @@ proc logic_bench {bench_root {folder {}}} {
 proc damaged_root {name path map} {
     set copy [file join [tcltest::temporaryDirectory] $name]
     file delete -force $copy
-    foreach part {benches/logic.tcl benches/logiclib.tcl benches/logic_tb.sv benches/reset_tb.sv
+    foreach part {benches/logic.tcl benches/benchlib.tcl benches/logiclib.tcl benches/logic_tb.sv benches/reset_tb.sv
                   benches/tm_checks.svh rtl/tm_seq.sv model/ccl_lpf3.sv model/ccl_lpf3_typical.params
                   build/logic/tm_seq.v} {
         file mkdir [file dirname [file join $copy $part]]
@@ -167,7 +167,7 @@ test bench-compile-error "a testbench that does not compile prints no figure" -b
 } -result {1 {} 1}
 
 test bench-model-crash "a model that stops on its parameters prints no figure" -body {
-    set copy [damaged_root logic_params model/ccl_lpf3_typical.params {"rs 1000\n" ""}]
+    set copy [damaged_root logic_params model/ccl_lpf3_typical.params {"\nrs " "\nrsx "}]
     lassign [logic_bench $copy [file join $copy run]] status output errors
     list $status $output [string match "*vvp failed*" $errors]
 } -result {1 {} 1}
