@@ -1,4 +1,7 @@
 ccl_lpf3 function: test-mode session, then a 10 MHz tone through the whole circuit
+
+* KLU runs this deck 10 to 16 % faster; ngspice runs no .noise with it, so noise.sp and ccii.sp keep Sparse
+.option klu
 .include ../spice/ccl_lpf3.spice
 .include ../build/logic/tm_seq.spice
 .include fixture.spice

@@ -52,6 +52,7 @@ alter rcm = 1e-3
 write_file $folder/ladder.sp [string map [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root \
         @STDCELLS@ $stdcells @CODES@ $codes @SURROUNDINGS@ $surroundings] {* model bench: transistor ladder
 @HEADER@
+.option klu
 .param code=4
 .include "@NETLIST@"
 .include "@STDCELLS@"
@@ -153,6 +154,7 @@ foreach code $codes {
 write_file $folder/blocks.sp [string map [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root \
         @N1@ $dc(n1) @N2@ $dc(n2) @OUT@ $dc(out) @CONTROL@ $control] {* model bench: conveyors, nodes and resistors in place
 @HEADER@
+.option klu
 .param code=4
 .include "@NETLIST@"
 .include "@ROOT@/spice/ccl3_core.spice"

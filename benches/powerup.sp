@@ -1,4 +1,7 @@
 ccl_lpf3 power-up: vdda first, vddd 5 us later, then a 10 MHz tone
+
+* KLU runs this deck 10 to 16 % faster; ngspice runs no .noise with it, so noise.sp and ccii.sp keep Sparse
+.option klu
 .include ../spice/ccl_lpf3.spice
 .include ../build/logic/tm_seq.spice
 

@@ -1,4 +1,7 @@
 ccl_lpf3 conveyor loop gain, normal mode and each conveyor on the loaded test pins
+
+* KLU runs this deck 10 to 16 % faster; ngspice runs no .noise with it, so noise.sp and ccii.sp keep Sparse
+.option klu
 .include ../spice/ccl3_core.spice
 .include ../spice/test_mux.spice
 .include fixture.spice

@@ -72,7 +72,7 @@ if {$typed eq {}} {
             exit 1
         }
     }
-    write_file $folder/search.sp "* trim search\n$search_header\n.param code=0\n$circuit
+    write_file $folder/search.sp "* trim search\n$search_header\n.option klu\n.param code=0\n$circuit
 .control
 op
 let supply = v(vdda)
@@ -110,7 +110,7 @@ end
 
 # RESPONSE AT THE RUN'S CONDITIONS
 # Same sweep as the search, so the drift from 27 C is not a matter of interpolation
-write_file $folder/response.sp "* trim response, code $code\n$header\n.param code=$code\n$circuit
+write_file $folder/response.sp "* trim response, code $code\n$header\n.option klu\n.param code=$code\n$circuit
 .control
 ac dec 100 100k 1g
 let relative = vdb(out) - vdb(out)\[0\]
