@@ -180,7 +180,13 @@ module ccl_lpf3 (
     endtask
 
     // LADDER
-    // Forward Euler at a fixed step; the model bench measures the step error at a quarter step
+    // State equations, integrated by forward Euler at a fixed step (the model bench measures the step
+    // error at a quarter step):
+    //   C1 dv1/dt = (inp - v1) / R_S + iz4
+    //   C2 dv2/dt = iz1 + iz2
+    //   C3 dv3/dt = iz3 + (vcm - v3) / R_L,  C3 with the next stage
+    //   tau/2 d lagged_k/dt = y_k - lagged_k
+    //   zlag d copied_k/dt = ix_k - copied_k
     real dt, cap1, cap2, cap3;
     int code;
     bit started = 0;

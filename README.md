@@ -119,8 +119,14 @@ failures add up to logic.failures, which the ring-wrap fault (tests/faults/tm_se
 
 doc/datasheet.md gives every row of the specification with its limit, its figure at each corner, its
 source and the run that made it, together with the trim table, the area, the test-mode timing and the
-real-number model. In short, every locked row is met except trim_drift and trim_peaking, and the
-conveyor rows of the plan that are missed are listed in signoff/pending with their best figures.
+real-number model. In short, every row of the locked limits is met. Of the project's own rows, the
+conveyors' follower lag, net Z lag and follower error, trim_drift and trim_peaking are missed, and
+signoff/pending lists them with their best figures.
+
+Outside the sign-off corners, `make between` searched the code at 300 points between the corners on the
+extracted core (sweeps/between.md, worst corner +7.29 % from 60 MHz against 8 %), and `make crossings`
+ran the conveyor, gate, shifter, sequencer and power-up benches with the passives against the
+transistors and at the temperature and supply crossings (sweeps/crossings.md, on the schematic).
 
 ## Build and test
 
