@@ -90,21 +90,21 @@ $(FLOW_RESULTS)/6_final.odb: rtl/tm_seq.sv $(wildcard flow/*)
 	@test -s $@
 
 # SWEEPS
-# Long runs outside CI; each rewrites its table in sweeps/
+# Long runs outside CI; each rewrites its table in doc/
 between: netlists logic
-	tclsh sweeps/between.tcl
+	tclsh benches/sweeps/between.tcl
 
 crossings: netlists logic
-	tclsh sweeps/crossings.tcl
+	tclsh benches/sweeps/crossings.tcl
 
 # The model fitted at the three corners: its parameter files in model/ and its records in doc/data/
 records: netlists logic layout
-	tclsh sweeps/records.tcl
+	tclsh benches/sweeps/records.tcl
 
 # DATASHEET CURVES
 # Trim table, magnitude and corner against temperature on the extracted core, into doc/data; plots from them
 curves: netlists logic layout
-	tclsh sweeps/curves.tcl
+	tclsh benches/sweeps/curves.tcl
 
 plots:
 	tclsh doc/plots.tcl

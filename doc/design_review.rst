@@ -165,7 +165,7 @@ against the specification (R14 to R19).
      - serious
      - Four times the rppd area (w=4u l=15.16u), corner sigma of 0.8 % at most, and a budget that states
        how far a part between codes 1 and 2 holds.
-     - corner_mismatch; make between (sweeps/)
+     - corner_mismatch; make between (doc/between.md)
    * - R16
      - A window of +/-1 deg on the net Z lag forbade the lead that centres code 3.
      - minor

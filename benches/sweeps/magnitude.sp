@@ -1,7 +1,7 @@
 ccl_lpf3 magnitude response from 1 MHz to 1 GHz at the trim code given as the code parameter
-.include ../spice/ccl_lpf3.spice
-.include ../build/logic/tm_seq.spice
-.include ../benches/fixture.spice
+.include ../../spice/ccl_lpf3.spice
+.include ../../build/logic/tm_seq.spice
+.include ../../benches/fixture.spice
 
 xdut inp out vcm ibias trim0 trim1 trim2 test_x test_y tm_en tm_step rst_n vdda vddd 0 ccl_lpf3
 vsrc src 0 dc 1.0 ac 1

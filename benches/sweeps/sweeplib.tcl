@@ -1,5 +1,5 @@
 namespace eval sweep {
-    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable lanes 2
 }
 
@@ -165,11 +165,11 @@ proc sweep::limit {jobs} {
     return $jobs
 }
 
-# A whole sweep rewrites its committed table in sweeps/; a run cut short by SWEEP_LIMIT writes under build/
+# A whole sweep rewrites its committed table in doc/; a run cut short by SWEEP_LIMIT writes under build/
 proc sweep::write {name whole text} {
     variable root
     if {$whole} {
-        set path [file join $root sweeps $name]
+        set path [file join $root doc $name]
     } else {
         set path [file join $root build sweeps $name]
     }

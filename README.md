@@ -124,9 +124,9 @@ conveyors' follower lag, net Z lag and follower error, trim_drift and trim_peaki
 signoff/pending lists them with their best figures.
 
 Outside the sign-off corners, `make between` searched the code at 300 points between the corners on the
-extracted core (sweeps/between.md, worst corner +7.29 % from 60 MHz against 8 %), and `make crossings`
+extracted core (doc/between.md, worst corner +7.29 % from 60 MHz against 8 %), and `make crossings`
 ran the conveyor, gate, shifter, sequencer and power-up benches with the passives against the
-transistors and at the temperature and supply crossings (sweeps/crossings.md, on the schematic).
+transistors and at the temperature and supply crossings (doc/crossings.md, on the schematic).
 
 ## Build and test
 
@@ -143,7 +143,7 @@ make logic    # tm_seq through the stock OpenROAD flow into build/flow, then its
 make records  # model bench at the three corners, fitted parameters and model records
 make curves   # trim table, magnitude and corner against temperature of the extracted core, into doc/data
 make plots    # the datasheet's plots from doc/data (gnuplot)
-make between  # trim search at 15 process points between the corners, into sweeps/between.md
+make between  # trim search at 15 process points between the corners, into doc/between.md
 ```
 
 CI builds the netlists, the logic and the layout and then runs `make test`. It leaves out the typical

@@ -137,7 +137,7 @@ The corner then moves with temperature at the code of each corner, at each corne
 
 Between the sign-off corners, `make between` searched the code at 15 process points from the bcs to the
 wcs values of rppd and cap_cmim, at each of the kit's five MOS corners and at both ends of temperature and
-supply, 300 runs on the extracted core (sweeps/between.md, commit 4983f2d; the tree then differed only
+supply, 300 runs on the extracted core (doc/between.md, commit 4983f2d; the tree then differed only
 in a comment of the model and in the README). The worst corner is +7.29 % from 60 MHz (64.37 MHz at ss
 MOS, RC 1.14 of nominal, 105 C, 3.6 V) against the specification's 8 %. The lowest gain at 30 MHz is
 -0.475 dB and the least attenuation at 240 MHz 30.8 dB, both at ff MOS, 0 C, 3.6 V.
