@@ -46,13 +46,13 @@ LAYOUTS := build/layout/ccl3_core.gds build/layout/bias_gen.gds
 
 layout: $(LAYOUTS)
 
-# One Magic run writes both blocks
-$(LAYOUTS) &: layout/ccl3_core.tcl layout/extblock.py
+# Each block has its own Magic script
+build/layout/%.gds: layout/%.tcl layout/geometry.tcl layout/extblock.py
 	@mkdir -p build/layout
-	rm -f $(LAYOUTS)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ccl3_core.tcl < /dev/null > build/layout/magic.log 2>&1
-	$(PYTHON_EXE) layout/extblock.py $(LAYOUTS)
-	@for gds in $(LAYOUTS); do test -s $$gds || exit 1; done
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1
+	$(PYTHON_EXE) layout/extblock.py $@
+	@test -s $@
 
 picture: doc/ccl3_core_layout.png
 

@@ -1,267 +1,13 @@
 set out_dir build/layout
 file mkdir $out_dir
-
-# GEOMETRY HELPERS
-proc um {value} { return [format "%.3fum" [expr {round($value / 0.005) * 0.005}]] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-# Contacts on one spot, from metal lo up to metal hi
-proc stack {x y lo hi} {
-    set pads {1 0.4 2 0.4 3 0.4 4 0.4 5 1.1 6 2.4 7 2.4}
-    set cuts {1 {via1 0.3} 2 {via2 0.3} 3 {via3 0.3} 4 {via4 0.3} 5 {via5 0.9} 6 {via6 1.9}}
-    for {set m $lo} {$m <= $hi} {incr m} {
-        square metal$m $x $y [dict get $pads $m]
-    }
-    for {set m $lo} {$m < $hi} {incr m} {
-        lassign [dict get $cuts $m] cut size
-        if {$m == 5 && $hi == 5} { continue }
-        square $cut $x $y $size
-    }
-}
-
-proc vline {layer x y1 y2 width} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
-}
-
-proc hline {layer y x1 x2 width} {
-    set h [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
-}
-
-proc pin {name layer x y} {
-    box values [um [expr {$x - 0.15}]] [um [expr {$y - 0.15}]] [um [expr {$x + 0.15}]] [um [expr {$y + 0.15}]]
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
-
-# Places a kit device with the lower left corner of its bounding box at (x, y)
-proc place {generator name x y args} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    magic::gencell sg13g2::$generator $name {*}$args
-    set bbox [box values]
-    set dx [expr {$x - [lindex $bbox 0]}]
-    set dy [expr {$y - [lindex $bbox 1]}]
-    if {abs($dx) > 0.001 || abs($dy) > 0.001} {
-        select cell $name
-        move e [um $dx]
-        move n [um $dy]
-        select clear
-        set bbox [list $x $y [expr {[lindex $bbox 2] + $dx}] [expr {[lindex $bbox 3] + $dy}]]
-    }
-    return $bbox
-}
-
-# ROW OF DEVICES UNDER A ROUTING CHANNEL
-# Each item leaves vertical Metal3 drops, one per terminal, that end on its
-# net's Metal4 track in the channel above the row.
-set gap 3.5
-set pitch_track 2.0
-
-proc mos_item {name type w l nf nets x y} {
-    # nets: drain gate source body
-    set generator [expr {$type eq "n" ? "sg13_hv_nmos" : "sg13_hv_pmos"}]
-    set bbox [place $generator $name $x $y w $w l $l nf $nf guard 1 \
-        topc 1 botc 1 conn_gates 1 viasrc 0 viadrn 0 viagate 100]
-    lassign $bbox x1 y1 x2 y2
-    set cx [expr {($x1 + $x2) / 2.0}]
-    set cy [expr {($y1 + $y2) / 2.0}]
-    set step [expr {$l + 0.38}]
-    set ring_x [expr {$nf * $step / 2.0 + 0.59}]
-    set ring_y [expr {$w / 2.0 + 0.67}]
-    set diff_top [expr {$cy + $w / 2.0}]
-    set y_drain [expr {$diff_top - 0.45}]
-    set y_source [expr {$nf == 1 ? $y_drain : $y_drain - 0.65}]
-    set y_gate [expr {$diff_top + 0.22}]
-    set x_left [expr {$cx - $ring_x - 0.6}]
-    set x_right [expr {$cx + $ring_x + 0.6}]
-    lassign $nets drain gate source body
-
-    # Drain and source straps
-    set last_drain $x_left
-    set first_source $x_right
-    for {set k 0} {$k <= $nf} {incr k} {
-        set xs [expr {$cx + ($k - $nf / 2.0) * $step}]
-        if {$k % 2 == 0} {
-            stack $xs $y_drain 1 2
-            set last_drain $xs
-        } else {
-            stack $xs $y_source 1 2
-            if {$xs < $first_source} { set first_source $xs }
-        }
-    }
-    hline metal2 $y_drain [expr {$x_left - 0.2}] [expr {$last_drain + 0.2}] 0.4
-    hline metal2 $y_source [expr {$first_source - 0.2}] [expr {$x_right + 0.2}] 0.4
-    stack $x_left $y_drain 2 3
-    stack $x_right $y_source 2 3
-    hline metal2 $y_gate [expr {$cx - $nf * $step / 2.0}] [expr {$cx + $nf * $step / 2.0}] 0.4
-    stack $cx $y_gate 2 3
-
-    # Body tap on the guard ring
-    set ring_left [expr {$cx - $ring_x}]
-    set ring_top [expr {$cy + $ring_y}]
-    rect metal1 [expr {$ring_left + 0.05}] [expr {$ring_top - 0.16}] [expr {$ring_left + 0.45}] [expr {$ring_top + 0.5}]
-    stack [expr {$ring_left + 0.25}] [expr {$ring_top + 0.3}] 1 3
-
-    set drops [list \
-        [list $drain $x_left $y_drain] \
-        [list $gate $cx $y_gate] \
-        [list $source $x_right $y_source] \
-        [list $body [expr {$ring_left + 0.25}] [expr {$ring_top + 0.3}]]]
-    return [list [expr {$x_right + 0.4}] [expr {$ring_top + 0.6}] $drops]
-}
-
-proc res_item {name w l nets x y {device rppd}} {
-    # nets: r1 r2 body
-    # Magic writes EXTBlock over rsil too, so its ring stands 0.15 um further off for EXTB.c
-    set ring_gap [dict get {rppd 0 rsil 0.15} $device]
-    set spacing {}
-    if {$ring_gap > 0} {
-        set spacing [list res_diff_spacing [expr {0.48 + $ring_gap}] end_spacing [expr {0.48 + $ring_gap}]]
-    }
-    set bbox [place $device $name $x $y w $w l $l bar 0 guard 1 {*}$spacing]
-    lassign $bbox x1 y1 x2 y2
-    set cx [expr {($x1 + $x2) / 2.0}]
-    set cy [expr {($y1 + $y2) / 2.0}]
-
-    # rsil's end contacts sit 0.08 um closer to its body than rppd's
-    set reach [dict get {rppd 0.24 rsil 0.16} $device]
-    set ring_x [expr {$w / 2.0 + 0.64 + $ring_gap}]
-    set ring_top [expr {$cy + $l / 2.0 + 1.07 - 0.24 + $reach + $ring_gap}]
-    set y_top [expr {$cy + $l / 2.0 + $reach}]
-    set y_bottom [expr {$cy - $l / 2.0 - $reach}]
-
-    # The two Metal3 risers run side by side over the body, so they keep 0.7 um apart on a narrow one
-    set offset [expr {max($w / 4.0, 0.35)}]
-    set x_top [expr {$cx + $offset}]
-    set x_bottom [expr {$cx - $offset}]
-    stack $x_top $y_top 2 3
-    stack $x_bottom $y_bottom 2 3
-    set ring_left [expr {$cx - $ring_x}]
-    rect metal1 [expr {$ring_left + 0.05}] [expr {$ring_top - 0.16}] [expr {$ring_left + 0.45}] [expr {$ring_top + 0.5}]
-    stack [expr {$ring_left + 0.25}] [expr {$ring_top + 0.3}] 1 3
-    lassign $nets r1 r2 body
-    set drops [list \
-        [list $r1 $x_top $y_top] \
-        [list $r2 $x_bottom $y_bottom] \
-        [list $body [expr {$ring_left + 0.25}] [expr {$ring_top + 0.3}]]]
-    return [list [expr {$x2 + 0.5}] [expr {$ring_top + 0.6}] $drops]
-}
-
-proc cap_item {name w l nets x y} {
-    # nets: top bottom
-    set bbox [place cap_cmim $name $x $y w $w l $l wmax 75 lmax 75]
-    lassign $bbox x1 y1 x2 y2
-    set cx [expr {($x1 + $x2) / 2.0}]
-    set y_stack [expr {$y2 + 3.0}]
-    vline metal6 $cx [expr {$y2 - 3.0}] [expr {$y_stack + 0.82}] 1.64
-    stack $cx $y_stack 3 6
-    rect metal5 [expr {$x1 + 0.5}] [expr {$y2 - 0.1}] [expr {$x1 + 1.5}] [expr {$y2 + 1.5}]
-    stack [expr {$x1 + 1.0}] [expr {$y2 + 1.1}] 3 5
-    lassign $nets top bottom
-    set drops [list [list $top $cx $y_stack] [list $bottom [expr {$x1 + 1.0}] [expr {$y2 + 1.1}]]]
-    return [list $x2 [expr {$y_stack + 1.0}] $drops]
-}
-
-# Draws the items left to right from (x0, y0), then the channel. Tracks named
-# in reach run left to the x given there. Returns a dict of port name to track
-# height, the row's ends and the height above the channel.
-proc draw_row {items ports x0 y0 {span {}} {reach {}} {labels 1}} {
-    global gap pitch_track
-    set x $x0
-    set top $y0
-    set drops {}
-    foreach item $items {
-        set kind [lindex $item 0]
-        switch $kind {
-            mos { lassign $item kind name type w l nf nets
-                  lassign [mos_item $name $type $w $l $nf $nets $x $y0] right high item_drops }
-            res { lassign $item kind name w l nets device
-                  if {$device eq {}} { set device rppd }
-                  lassign [res_item $name $w $l $nets $x $y0 $device] right high item_drops }
-            cap { lassign $item kind name w l nets
-                  lassign [cap_item $name $w $l $nets $x $y0] right high item_drops }
-        }
-        lappend drops {*}$item_drops
-        set top [expr {max($top, $high)}]
-        set x [expr {$right + $gap}]
-    }
-    set x_end [expr {$x - $gap + 1.0}]
-    set x_start [expr {$x0 - 1.0}]
-    if {$span ne {}} {
-        set x_start [expr {min($x_start, [lindex $span 0])}]
-        set x_end [expr {max($x_end, [lindex $span 1])}]
-    }
-
-    # Channel tracks
-    set nets $ports
-    foreach drop $drops {
-        set net [lindex $drop 0]
-        if {[lsearch -exact $nets $net] < 0} { lappend nets $net }
-    }
-    set y_track [expr {$top + 1.0}]
-    set tracks {}
-    foreach net $nets {
-        dict set tracks $net $y_track
-        set y_track [expr {$y_track + $pitch_track}]
-    }
-    # A port track runs from its pin at the left end to its last drop, since
-    # every extra micron of a ladder node's track adds to the ladder capacitor.
-    foreach net $nets {
-        set yt [dict get $tracks $net]
-        set lo 1e9
-        set hi -1e9
-        foreach drop $drops {
-            if {[lindex $drop 0] eq $net} {
-                set lo [expr {min($lo, [lindex $drop 1] - 0.2)}]
-                set hi [expr {max($hi, [lindex $drop 1] + 0.2)}]
-            }
-        }
-        if {$span ne {}} {
-            set lo $x_start
-            set hi $x_end
-        } elseif {[lsearch -exact $ports $net] >= 0} {
-            set lo $x_start
-            set hi [expr {max($hi, $x_start + 1.0)}]
-        }
-        if {[dict exists $reach $net]} {
-            set lo [expr {min($lo, [dict get $reach $net] - 0.2)}]
-        }
-        hline metal4 $yt $lo $hi 0.4
-    }
-    foreach drop $drops {
-        lassign $drop net xd yd
-        set yt [dict get $tracks $net]
-        vline metal3 $xd [expr {$yd - 0.2}] [expr {$yt + 0.2}] 0.3
-        stack $xd $yt 3 4
-    }
-    if {$labels} {
-        foreach net $ports {
-            pin $net metal4 [expr {$x_start + 0.2}] [dict get $tracks $net]
-        }
-    }
-    global row_drops
-    set row_drops $drops
-    return [list $tracks $x_start $x_end $y_track]
-}
+source [file join [file dirname [info script]] geometry.tcl]
 
 # FOLDED ROWS
-# Items are split into rows at each "break", drawn from the bottom up. A net
-# in more than one row is joined by a Metal3 riser right of the rows; a port
-# leaves from the highest row that uses it, on that row's lowest tracks, at the left edge.
-proc draw_rows {items ports x0} {
+# Items are split into rows at each "break", drawn from the bottom up, each
+# under its own typed tracks. A net named in risers is joined across the rows
+# by a Metal3 riser right of them, the first one nearest. A port leaves at the
+# left edge from the row typed for it in port_rows.
+proc draw_rows {items ports row_tracks risers port_rows x0} {
     set riser_gap 2.0
     set rows {}
     set row {}
@@ -274,30 +20,7 @@ proc draw_rows {items ports x0} {
         }
     }
     lappend rows $row
-
-    # Nets of each row
-    set row_nets {}
-    set count {}
-    foreach row $rows {
-        set nets {}
-        foreach item $row {
-            foreach net [lindex $item end] {
-                if {$net ni $nets} { lappend nets $net }
-            }
-        }
-        lappend row_nets $nets
-        foreach net $nets { dict incr count $net }
-    }
     set x_left [expr {$x0 - 1.0}]
-    set port_row {}
-    foreach net $ports {
-        set r [llength $rows]
-        while {[incr r -1] >= 0} {
-            if {$net in [lindex $row_nets $r]} { break }
-        }
-        if {$r < 0} { set r [expr {[llength $rows] - 1}] }
-        dict set port_row $net $r
-    }
 
     # Rows and their channels
     global row_drops
@@ -308,15 +31,13 @@ proc draw_rows {items ports x0} {
     set port_tracks {}
     set last [expr {[llength $rows] - 1}]
     for {set r 0} {$r <= $last} {incr r} {
-        set extra [lmap net $ports {expr {[dict get $port_row $net] == $r ? $net : [continue]}}]
+        set extra [lmap net $ports {expr {[dict get $port_rows $net] == $r ? $net : [continue]}}]
         set reach {}
-        foreach net [concat [lindex $row_nets $r] $extra] {
-            if {[dict exists $port_row $net] && [dict get $port_row $net] == $r} { dict set reach $net $x_left }
-        }
-        lassign [draw_row [lindex $rows $r] $extra $x0 $y {} $reach 0] tracks - row_end y_next
+        foreach net $extra { dict set reach $net $x_left }
+        lassign [draw_row [lindex $rows $r] $extra [lindex $row_tracks $r] $x0 $y {} $reach 0] tracks - row_end y_next
         dict for {net yt} $tracks {
             dict lappend heights $net $yt
-            if {[dict exists $port_row $net] && [dict get $port_row $net] == $r} { dict set port_tracks $net $yt }
+            if {$net in $extra} { dict set port_tracks $net $yt }
             set end $x0
             foreach drop $row_drops {
                 if {[lindex $drop 0] eq $net} { set end [expr {max($end, [lindex $drop 1])}] }
@@ -329,10 +50,10 @@ proc draw_rows {items ports x0} {
 
     # Risers between rows
     set k 0
-    dict for {net n} $count {
-        if {$n < 2} { continue }
-        set xr [expr {$x_end + [incr k] * $riser_gap}]
+    foreach net $risers {
         set ys [dict get $heights $net]
+        if {[llength $ys] < 2} { error "draw_rows: riser $net is in one row only" }
+        set xr [expr {$x_end + [incr k] * $riser_gap}]
         vline metal3 $xr [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}] 0.3
         foreach yt $ys end [dict get $ends $net] {
             hline metal4 $yt [expr {$end - 0.2}] [expr {$xr + 0.2}] 0.4
@@ -346,47 +67,11 @@ proc draw_rows {items ports x0} {
     return [list $port_tracks $x_left $x_end $y]
 }
 
-# Expands a device table and a placement order into row items; passives
-# names an item for each order entry that is not a transistor
-proc device_items {devices order {passives {}}} {
-    foreach row $devices {
-        lassign $row name type w l nf parts d g s b
-        dict set table $name [list $type $w $l $nf $parts [list $d $g $s $b]]
-    }
-    set items {}
-    set count 0
-    foreach entry $order {
-        if {$entry eq "|"} {
-            lappend items break
-            continue
-        }
-        if {[dict exists $passives $entry]} {
-            lappend items [dict get $passives $entry]
-            continue
-        }
-        if {[string match "dummy:*" $entry]} {
-            set like [string range $entry 6 end]
-            lassign [dict get $table $like] type w l nf parts
-            set rail [expr {$type eq "n" ? "vss" : "vdda"}]
-            set finger [expr {double($w) / $nf}]
-            lappend items [list mos dummy[incr count] $type $finger $l 2 [list $rail $rail $rail $rail]]
-            continue
-        }
-        lassign [split $entry .] name part
-        lassign [dict get $table $name] type w l nf parts nets
-        set fingers [expr {$nf / $parts}]
-        set finger [expr {double($w) / $nf}]
-        set label [expr {$part eq "" ? $name : "${name}_$part"}]
-        lappend items [list mos [string tolower $label] $type $finger $l $fingers $nets]
-    }
-    return $items
-}
-
 # CAPACITOR BANK
 # Unit capacitors sit in an array with a ring of dummies. Each bottom plate
 # drops through a tab to a Metal2 line of its net under the array; the top
 # plates are joined on TopMetal2 with the base capacitor.
-proc draw_bank {cell unit base pattern switches order} {
+proc draw_bank {cell unit base pattern switches order shift} {
     global row_drops
     cellname create $cell
     load $cell
@@ -403,39 +88,9 @@ proc draw_bank {cell unit base pattern switches order} {
         bot2 [expr {$unit_w / 9.0}] vss [expr {$unit_w / 3.0}]]
 
     # Switches and channel
-    # The switch row is drawn once in a scratch cell and then shifted until no
-    # drop lands under a bottom plate line.
-    set keep_out [list [expr {$base_x + 2.0}] 0.8]
-    for {set c 0} {$c < $cols} {incr c} {
-        set column_nets vss
-        if {$c > 0 && $c < $cols - 1} {
-            foreach pattern_row $pattern {
-                set token [lindex $pattern_row [expr {$c - 1}]]
-                if {$token ne "d"} { lappend column_nets bot$token }
-            }
-        }
-        foreach net [lsort -unique $column_nets] {
-            lappend keep_out [expr {$c * $step_x + ($unit_w + 1.2) / 2.0 + [dict get $offsets $net]}] 0.65
-        }
-    }
+    # The switch row starts at the typed shift, which keeps every drop clear of the bottom plate lines
     set items [device_items $switches $order]
-    cellname create ${cell}_trial
-    load ${cell}_trial
-    draw_row $items {trim0 trim1 trim2 vss} 0 0
-    set shift 2.0
-    while {$shift < 150.0} {
-        set clear 1
-        foreach drop $row_drops {
-            foreach {xk room} $keep_out {
-                if {abs([lindex $drop 1] + $shift - $xk) < $room} { set clear 0 }
-            }
-        }
-        if {$clear} { break }
-        set shift [expr {$shift + 0.25}]
-    }
-    load $cell
-    cellname delete ${cell}_trial
-    lassign [draw_row $items {trim0 trim1 trim2 vss} $shift 0 [list -1.0 $width]] tracks x_start x_end y_end
+    lassign [draw_row $items {trim0 trim1 trim2 vss} {trim0 trim1 trim2 vss bot0 bot1 bot2} $shift 0 [list -1.0 $width]] tracks x_start x_end y_end
     set y_array [expr {$y_end + 4.0}]
 
     # Unit array
@@ -543,7 +198,7 @@ proc draw_resistors {} {
     foreach {name r1 r2 device w l} $resistors {
         lappend items [list res $name $w $l [list $r1 $r2 vss] $device]
     }
-    set result [draw_row $items {inp n1 x1 x2 x3 x4 out vcm vss} 1.0 0]
+    set result [draw_row $items {inp n1 x1 x2 x3 x4 out vcm vss} {inp n1 x1 x2 x3 x4 out vcm vss na1 na2 nb3 nb4} 1.0 0]
     return $result
 }
 
@@ -591,7 +246,14 @@ proc draw_ccii_pos {} {
         dummy:MOC MOC.1 MZC.1 MZC.2 MOC.2 MOC.3 MZC.3 MZC.4 MOC.4 dummy:MOC
     }
     set items [device_items $devices $order $passives]
-    set result [draw_rows $items {y x z vdda vss vbp vcp vbn vcn} 1.0]
+    set tracks {
+        {vss o1 a so z1 sz n1 d2 vcn n2 cc}
+        {vbp cs vdda px pz}
+        {y x z vdda vss vcp vbn vcn z1 d2 cs a cc px pz o1}
+    }
+    set risers {vss o1 a z1 d2 vcn cc cs vdda px pz}
+    set port_rows {y 2 x 2 z 2 vdda 2 vss 2 vbp 1 vcp 2 vbn 2 vcn 2}
+    set result [draw_rows $items {y x z vdda vss vbp vcp vbn vcn} $tracks $risers $port_rows 1.0]
     return $result
 }
 
@@ -648,32 +310,15 @@ proc draw_ccii_neg {} {
         XCP
     }
     set items [device_items $devices $order $passives]
-    set result [draw_rows $items {y x z vdda vss vbp vcp vbn vcn} 1.0]
-    return $result
-}
-
-# BIAS GENERATOR
-proc draw_bias_gen {} {
-    cellname create bias_gen
-    load bias_gen
-    set devices {
-        {MN0  n 18  2   2  1 vbn   vbn   vss  vss}
-        {MN0C n 18  1   2  1 ibias ibias vbn  vss}
-        {MN1  n 72  2   8  1 n1    vbn   vss  vss}
-        {MN1C n 72  1   8  1 vcp   ibias n1   vss}
-        {MN2  n 8.8 2   4  1 vcn   vcn   vss  vss}
-        {MP1  p 184 2   16 1 vbp   vbp   vdda vdda}
-        {MP1C p 160 0.5 16 1 vcp   vcp   vbp  vdda}
-        {MP2  p 92  2   8  1 p2    vbp   vdda vdda}
-        {MP2C p 80  0.5 8  1 vcn   vcp   p2   vdda}
+    set tracks {
+        {vbn vss o1 a so z1 sz n1 d2 vcn n2 sb vcpl cc s1}
+        {vbp cs vdda px p1 pd p2 vcpl}
+        {y x z vdda vss vcp vcn z1 d2 cs a s1 vcpl p2 pd p1 cc px o1}
     }
-    set order {MN0 MN1 MN0C MN1C MN2 MP1 MP2 MP1C MP2C}
-    set items [device_items $devices $order]
-    lappend items {cap xc1 20 20 {vbp vdda}}
-    lappend items {cap xc2 20 20 {vcp vdda}}
-    lappend items {cap xc3 20 20 {vbn vss}}
-    lappend items {cap xc4 20 20 {vcn vss}}
-    return [draw_row $items {ibias vdda vss vbp vcp vbn vcn} 1.0 0]
+    set risers {vss o1 a z1 d2 vcn vcpl cc s1 cs vdda px p1 pd p2}
+    set port_rows {y 2 x 2 z 2 vdda 2 vss 2 vbp 1 vcp 2 vbn 0 vcn 2}
+    set result [draw_rows $items {y x z vdda vss vbp vcp vbn vcn} $tracks $risers $port_rows 1.0]
+    return $result
 }
 
 # BANKS
@@ -701,9 +346,9 @@ proc draw_banks {} {
         {M2 n 128 0.45 16 4 bot2 trim2 vss vss}
     }
     set result {}
-    dict set result cap_bank1 [draw_bank cap_bank1 $unit {32.95 32.95} $corners $small_switches {M0 M1 M2.1 M2.2}]
-    dict set result cap_bank2 [draw_bank cap_bank2 $unit {46.905 46.905} $middle $large_switches {M0 M1.1 M1.2 M2.1 M2.2 M2.3 M2.4}]
-    dict set result cap_bank3 [draw_bank cap_bank3 $unit {20.795 20.795} $corners $small_switches {M0 M1 M2.1 M2.2}]
+    dict set result cap_bank1 [draw_bank cap_bank1 $unit {32.95 32.95} $corners $small_switches {M0 M1 M2.1 M2.2} 4.25]
+    dict set result cap_bank2 [draw_bank cap_bank2 $unit {46.905 46.905} $middle $large_switches {M0 M1.1 M1.2 M2.1 M2.2 M2.3 M2.4} 80.75]
+    dict set result cap_bank3 [draw_bank cap_bank3 $unit {20.795 20.795} $corners $small_switches {M0 M1 M2.1 M2.2} 4.25]
     return $result
 }
 
@@ -795,15 +440,16 @@ proc draw_core {} {
     # Block pins to core nets
     set bank_nets {top trim0 trim1 trim2 vss}
     set conveyor_nets {y x z vdda vss vbp vcp vbn vcn}
+    # block, its nets in port order, the side its risers take and the slot of the first one
     set links {
-        c1 {n1 trim0 trim1 trim2 vss} right
-        u1 {n1 x1 n2 vdda vss vbp vcp vbn vcn} right
-        u4 {n2 x4 n1 vdda vss vbp vcp vbn vcn} right
-        rres {inp n1 x1 x2 x3 x4 out vcm vss} left
-        c2 {n2 trim0 trim1 trim2 vss} right
-        u2 {out x2 n2 vdda vss vbp vcp vbn vcn} left
-        u3 {n2 x3 out vdda vss vbp vcp vbn vcn} left
-        c3 {out trim0 trim1 trim2 vss} left
+        c1 {n1 trim0 trim1 trim2 vss} right 1
+        u1 {n1 x1 n2 vdda vss vbp vcp vbn vcn} right 1
+        u4 {n2 x4 n1 vdda vss vbp vcp vbn vcn} right 10
+        rres {inp n1 x1 x2 x3 x4 out vcm vss} left 1
+        c2 {n2 trim0 trim1 trim2 vss} right 1
+        u2 {out x2 n2 vdda vss vbp vcp vbn vcn} left 1
+        u3 {n2 x3 out vdda vss vbp vcp vbn vcn} left 10
+        c3 {out trim0 trim1 trim2 vss} left 1
     }
 
     # Channel tracks, ladder nodes nearest the lower blocks
@@ -830,23 +476,21 @@ proc draw_core {} {
     dict set blocks u2 [place_block ccii_neg u2 $neg $x_right_column $y_upper v]
     load ccl3_core
 
-    # Riser slots, counted outward from each block edge
+    # Risers, in typed slots counted outward from each block edge
     set x_high 0
     dict for {name block} $blocks {
         set x_high [expr {max($x_high, [lindex $block 3])}]
     }
 
-    set used {}
     set reach {}
     set supply_risers {}
-    foreach {name nets side} $links {
+    foreach {name nets side first} $links {
         lassign [dict get $blocks $name] ports left right
         set inner_nets [expr {[string match c* $name] ? $bank_nets : ([string match u* $name] ? $conveyor_nets : $nets)}]
-        set slot_key "$side [expr {$side eq "left" ? $left : $right}]"
+        set n [expr {$first - 1}]
         foreach net $nets inner $inner_nets {
             set y_port [dict get $ports $inner]
-            dict incr used $slot_key
-            set n [dict get $used $slot_key]
+            incr n
             set wide [expr {$net in $supplies}]
             set width [expr {$wide ? 1.2 : 0.4}]
             if {$side eq "left"} {
@@ -910,6 +554,4 @@ proc draw_core {} {
 
 draw_core
 write_part ccl3_core
-draw_bias_gen
-write_part bias_gen
 quit -noprompt

@@ -47,7 +47,7 @@ out is (V1 - V3)/(s C2 Ra Rb), which is the inductor L2 = C2 Ra Rb.
 | cap_bank1, cap_bank2, cap_bank3 | xschem leaves | xschem/cap_bank1.sch to cap_bank3.sch |
 | tgate, lvl_shift | xschem leaves | xschem/tgate.sch, xschem/lvl_shift.sch |
 | ccl3_core, test_mux, ccl_lpf3 | SPICE | spice/ |
-| ccl3_core, bias_gen | drawn from the kit's Magic generators | layout/ccl3_core.tcl |
+| ccl3_core, bias_gen | drawn from the kit's Magic generators | layout/ccl3_core.tcl, layout/bias_gen.tcl, layout/geometry.tcl |
 | tm_seq | SystemVerilog, placed and routed in sg13g2_stdcell by the stock OpenROAD flow | rtl/tm_seq.sv, flow/ |
 | ccl_lpf3 | real-number SystemVerilog model of the whole IP | model/ccl_lpf3.sv |
 
@@ -63,9 +63,11 @@ cancels the corner's drift from the conveyors' lag (doc/failures/ladder-drift.md
 
 ## Layout
 
-ccl3_core and bias_gen are drawn by one Magic Tcl script, layout/ccl3_core.tcl, which places the kit's
-device generators and types every strap. `make layout` writes build/layout/ccl3_core.gds and
-build/layout/bias_gen.gds and adds EXTBlock over each rppd. A channel crosses the core at mid height.
+ccl3_core and bias_gen are each drawn by a Magic Tcl script of their own (layout/ccl3_core.tcl,
+layout/bias_gen.tcl), which places the kit's device generators and types every position, track and strap.
+The procedures they share (device rows under a channel of typed tracks, contact stacks) are in
+layout/geometry.tcl. `make layout` writes build/layout/ccl3_core.gds and build/layout/bias_gen.gds and
+adds EXTBlock over each rppd. A channel crosses the core at mid height.
 Below it sit the C1 bank, u4, the C2 bank, u3 and the C3 bank, from left to right. Above it sit u1, the
 resistor row and u2, drawn upside down so that their ports also face the channel. Both conveyor columns
 face the C2 bank, so n2 and the x nodes stay between them. Each conveyor is folded into three rows, with
