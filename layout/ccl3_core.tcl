@@ -49,18 +49,29 @@ proc draw_rows {items ports row_tracks risers port_rows x0} {
     }
 
     # Risers between rows
-    set k 0
-    foreach net $risers {
+    # A riser typed as {net width} is drawn that wide, with Via3 arrays onto tracks as wide
+    set xr $x_end
+    set last_width 0.3
+    foreach entry $risers {
+        lassign $entry net width
+        if {$width eq {}} { set width 0.3 }
         set ys [dict get $heights $net]
         if {[llength $ys] < 2} { error "draw_rows: riser $net is in one row only" }
-        set xr [expr {$x_end + [incr k] * $riser_gap}]
-        vline metal3 $xr [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}] 0.3
+        set xr [expr {$xr + max($riser_gap, ($last_width + $width) / 2.0 + 1.0)}]
+        set last_width $width
+        set half [expr {$width > 0.3 ? 1.0 : 0.2}]
+        vline metal3 $xr [expr {[tcl::mathfunc::min {*}$ys] - $half}] [expr {[tcl::mathfunc::max {*}$ys] + $half}] $width
         foreach yt $ys end [dict get $ends $net] {
-            hline metal4 $yt [expr {$end - 0.2}] [expr {$xr + 0.2}] 0.4
-            stack $xr $yt 3 4
+            if {$width > 0.3} {
+                hline metal4 $yt [expr {$end - 0.2}] [expr {$xr + $width / 2.0}] 2.0
+                via_array $xr $yt 3 4 [expr {max($width - 0.2, 1.5)}] 1.8
+            } else {
+                hline metal4 $yt [expr {$end - 0.2}] [expr {$xr + 0.2}] 0.4
+                stack $xr $yt 3 4
+            }
         }
     }
-    set x_end [expr {$x_end + ($k + 1) * $riser_gap}]
+    set x_end [expr {$xr + $riser_gap}]
     foreach net $ports {
         pin $net metal4 [expr {$x_left + 0.2}] [dict get $port_tracks $net]
     }
@@ -233,7 +244,8 @@ proc draw_ccii_pos {} {
         XRDO {res xrdo 4 3 {so vss vss}}
         XRDZ {res xrdz 4 3 {sz vss vss}}
     }
-    # Rows from the bottom; the devices on x, y and z share the top row, y nearest the pins
+    # Rows from the bottom; the devices on x, y and z share the top row, with the
+    # ones that carry the X and Z currents nearest the pins
     set order {
         dummy:MO MO.1 MZ.1 MZ.2 MO.2 MO.3 MZ.3 MZ.4 MO.4 dummy:MO
         XRDO XRDZ ML1 MLC1 ML2 MLC2 XRC
@@ -241,17 +253,18 @@ proc draw_ccii_pos {} {
         MT.1 MT.2
         dummy:MPX MPX.1 MPZ.1 MPZ.2 MPX.2 MPX.3 MPZ.3 MPZ.4 MPX.4 dummy:MPX
         |
-        XCF dummy:M1 M1.1 M2.1 M2.2 M1.2 dummy:M1
-        XCX XCC MPXC.1 MPZC.1 MPZC.2 MPXC.2
         dummy:MOC MOC.1 MZC.1 MZC.2 MOC.2 MOC.3 MZC.3 MZC.4 MOC.4 dummy:MOC
+        MPXC.1 MPZC.1 MPZC.2 MPXC.2 XCC XCX
+        XCF dummy:M1 M1.1 M2.1 M2.2 M1.2 dummy:M1
     }
     set items [device_items $devices $order $passives]
+    # The ports are the top tracks, so that they sit at one height in both conveyor types
     set tracks {
-        {vss o1 a so z1 sz n1 d2 vcn n2 cc}
-        {vbp cs vdda px pz}
-        {y x z vdda vss vcp vbn vcn z1 d2 cs a cc px pz o1}
+        {{vss 2.0} o1 a so z1 sz n1 d2 vcn n2 cc}
+        {vbp cs {vdda 2.0} px pz}
+        {vbn vcp vcn z1 d2 cs a cc px pz o1 {vss 2.0} {vdda 2.0} y {z 1.6} {x 1.6}}
     }
-    set risers {vss o1 a z1 d2 vcn cc cs vdda px pz}
+    set risers {{vss 1.6} o1 a z1 d2 vcn cc cs {vdda 1.6} px pz}
     set port_rows {y 2 x 2 z 2 vdda 2 vss 2 vbp 1 vcp 2 vbn 2 vcn 2}
     set result [draw_rows $items {y x z vdda vss vbp vcp vbn vcn} $tracks $risers $port_rows 1.0]
     return $result
@@ -303,19 +316,18 @@ proc draw_ccii_neg {} {
         dummy:MPD MPD.1 MPO.1 MPO.2 MPD.2 dummy:MPD
         MPB
         |
-        XCF dummy:M1 M1.1 M2.1 M2.2 M1.2 dummy:M1
-        MSC.1 MSC.2 MPOC MPDC
-        XCX XCC MPXC.1 MPXC.2
         dummy:MOC MOC.1 MZC.1 MZC.2 MOC.2 MOC.3 MZC.3 MZC.4 MOC.4 dummy:MOC
+        MPXC.1 MPXC.2 MSC.1 MSC.2 MPOC MPDC XCC XCX
+        XCF dummy:M1 M1.1 M2.1 M2.2 M1.2 dummy:M1
         XCP
     }
     set items [device_items $devices $order $passives]
     set tracks {
-        {vbn vss o1 a so z1 sz n1 d2 vcn n2 sb vcpl cc s1}
-        {vbp cs vdda px p1 pd p2 vcpl}
-        {y x z vdda vss vcp vcn z1 d2 cs a s1 vcpl p2 pd p1 cc px o1}
+        {vbn {vss 2.0} o1 a so z1 sz n1 d2 vcn n2 sb vcpl cc s1}
+        {vbp cs {vdda 2.0} px p1 pd p2 vcpl}
+        {vcp vcn z1 d2 cs a s1 vcpl p2 pd p1 cc px o1 {vss 2.0} {vdda 2.0} y {z 1.6} {x 1.6}}
     }
-    set risers {vss o1 a z1 d2 vcn vcpl cc s1 cs vdda px p1 pd p2}
+    set risers {{vss 1.6} o1 a z1 d2 vcn vcpl cc s1 cs {vdda 1.6} px p1 pd p2}
     set port_rows {y 2 x 2 z 2 vdda 2 vss 2 vbp 1 vcp 2 vbn 0 vcn 2}
     set result [draw_rows $items {y x z vdda vss vbp vcp vbn vcn} $tracks $risers $port_rows 1.0]
     return $result

@@ -26,6 +26,18 @@ proc stack {x y lo hi} {
     }
 }
 
+# Cut arrays from metal lo up to metal hi over a w x h area; Magic fills each area with as many cuts as fit
+proc via_array {x y lo hi w h} {
+    set least {1 0.3 2 0.3 3 0.3 4 0.3 5 0.9 6 1.9}
+    for {set m $lo} {$m < $hi} {incr m} {
+        set cw [expr {max($w, [dict get $least $m])}]
+        set ch [expr {max($h, [dict get $least $m])}]
+        rect metal$m [expr {$x - $cw / 2.0 - 0.1}] [expr {$y - $ch / 2.0 - 0.1}] [expr {$x + $cw / 2.0 + 0.1}] [expr {$y + $ch / 2.0 + 0.1}]
+        rect metal[expr {$m + 1}] [expr {$x - $cw / 2.0 - 0.1}] [expr {$y - $ch / 2.0 - 0.1}] [expr {$x + $cw / 2.0 + 0.1}] [expr {$y + $ch / 2.0 + 0.1}]
+        rect via$m [expr {$x - $cw / 2.0}] [expr {$y - $ch / 2.0}] [expr {$x + $cw / 2.0}] [expr {$y + $ch / 2.0}]
+    }
+}
+
 proc vline {layer x y1 y2 width} {
     set h [expr {$width / 2.0}]
     rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
@@ -113,10 +125,10 @@ proc mos_item {name type w l nf nets x y} {
     stack [expr {$ring_left + 0.25}] [expr {$ring_top + 0.3}] 1 3
 
     set drops [list \
-        [list $drain $x_left $y_drain] \
-        [list $gate $cx $y_gate] \
-        [list $source $x_right $y_source] \
-        [list $body [expr {$ring_left + 0.25}] [expr {$ring_top + 0.3}]]]
+        [list $drain $x_left $y_drain drain] \
+        [list $gate $cx $y_gate gate] \
+        [list $source $x_right $y_source source] \
+        [list $body [expr {$ring_left + 0.25}] [expr {$ring_top + 0.3}] body]]
     return [list [expr {$x_right + 0.4}] [expr {$ring_top + 0.6}] $drops]
 }
 
@@ -151,9 +163,9 @@ proc res_item {name w l nets x y {device rppd}} {
     stack [expr {$ring_left + 0.25}] [expr {$ring_top + 0.3}] 1 3
     lassign $nets r1 r2 body
     set drops [list \
-        [list $r1 $x_top $y_top] \
-        [list $r2 $x_bottom $y_bottom] \
-        [list $body [expr {$ring_left + 0.25}] [expr {$ring_top + 0.3}]]]
+        [list $r1 $x_top $y_top end] \
+        [list $r2 $x_bottom $y_bottom end] \
+        [list $body [expr {$ring_left + 0.25}] [expr {$ring_top + 0.3}] body]]
     return [list [expr {$x2 + 0.5}] [expr {$ring_top + 0.6}] $drops]
 }
 
@@ -168,7 +180,7 @@ proc cap_item {name w l nets x y} {
     rect metal5 [expr {$x1 + 0.5}] [expr {$y2 - 0.1}] [expr {$x1 + 1.5}] [expr {$y2 + 1.5}]
     stack [expr {$x1 + 1.0}] [expr {$y2 + 1.1}] 3 5
     lassign $nets top bottom
-    set drops [list [list $top $cx $y_stack] [list $bottom [expr {$x1 + 1.0}] [expr {$y2 + 1.1}]]]
+    set drops [list [list $top $cx $y_stack plate] [list $bottom [expr {$x1 + 1.0}] [expr {$y2 + 1.1}] plate]]
     return [list $x2 [expr {$y_stack + 1.0}] $drops]
 }
 
@@ -204,16 +216,33 @@ proc draw_row {items ports tracks x0 y0 {span {}} {reach {}} {labels 1}} {
     }
 
     # Channel tracks
+    # A track typed as {net width} is drawn that wide, and its drops and their cuts are widened with it
+    set nets {}
+    set widths {}
+    foreach entry $tracks {
+        lassign $entry net width
+        if {$width eq {}} { set width 0.4 }
+        lappend nets $net
+        dict set widths $net $width
+    }
     foreach net [concat $ports [lmap drop $drops {lindex $drop 0}]] {
-        if {$net ni $tracks} { error "draw_row: no track typed for $net" }
+        if {$net ni $nets} { error "draw_row: no track typed for $net" }
     }
-    set nets $tracks
-    set y_track [expr {$top + 1.0}]
     set tracks {}
+    set y_track [expr {$top + 1.0}]
+    set last_width 0.4
     foreach net $nets {
+        set width [dict get $widths $net]
+        if {[dict size $tracks] > 0} {
+            set y_track [expr {$y_track + max($pitch_track, ($last_width + $width) / 2.0 + 1.6)}]
+        } else {
+            set y_track [expr {$y_track + max(0.0, $width / 2.0 - 0.2)}]
+        }
         dict set tracks $net $y_track
-        set y_track [expr {$y_track + $pitch_track}]
+        set last_width $width
     }
+    set y_track [expr {$y_track + max($pitch_track, $last_width / 2.0 + 1.8)}]
+
     # A port track runs from its pin at the left end to its last drop, since
     # every extra micron of a ladder node's track adds to the ladder capacitor.
     foreach net $nets {
@@ -236,13 +265,26 @@ proc draw_row {items ports tracks x0 y0 {span {}} {reach {}} {labels 1}} {
         if {[dict exists $reach $net]} {
             set lo [expr {min($lo, [dict get $reach $net] - 0.2)}]
         }
-        hline metal4 $yt $lo $hi 0.4
+        set width [dict get $widths $net]
+        hline metal4 $yt [expr {$lo - ($width - 0.4) / 2.0}] [expr {$hi + ($width - 0.4) / 2.0}] $width
     }
     foreach drop $drops {
-        lassign $drop net xd yd
+        lassign $drop net xd yd kind
         set yt [dict get $tracks $net]
-        vline metal3 $xd [expr {$yd - 0.2}] [expr {$yt + 0.2}] 0.3
-        stack $xd $yt 3 4
+        set width [dict get $widths $net]
+        if {$width > 0.4 && $kind in {drain source end}} {
+            # Wide drops leave the device on a pair of Via2 cuts outside its ring and end on a Via3 array
+            set drop_width 0.8
+            vline metal3 $xd [expr {$yd - 0.2}] [expr {$yt + $width / 2.0}] $drop_width
+            set side [dict get {drain -0.3 source 0.3 end 0.0} $kind]
+            if {$kind ne "end"} {
+                via_array [expr {$xd + $side}] $yd 2 3 0.9 0.3
+            }
+            via_array $xd $yt 3 4 0.62 [expr {min($width, 2.0) - 0.2}]
+        } else {
+            vline metal3 $xd [expr {$yd - 0.2}] [expr {$yt + 0.2}] 0.3
+            stack $xd $yt 3 4
+        }
     }
     if {$labels} {
         foreach net $ports {
