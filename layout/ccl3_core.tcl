@@ -160,11 +160,9 @@ proc draw_bank {cell unit base pattern switches order shift} {
         set y_high [expr {max($y_high, $y_bar)}]
     }
     # The top plate leaves above the array on the base capacitor's side, close to the core's channel
+    # and the core carries it on to the channel on the same TopMetal2 line.
     set y_top [expr {$y_cap_top + 2.5}]
     vline metal7 $bx [expr {$y_low - 1.5}] [expr {$y_top + 1.5}] 3.0
-    stack $bx $y_top 4 7
-    hline metal4 $y_top [expr {$bx - 1.0}] $x_end 0.4
-    dict set tracks top $y_top
 
     # Bottom plate lines down to the channel
     foreach drop $row_drops {
@@ -179,38 +177,149 @@ proc draw_bank {cell unit base pattern switches order shift} {
         vline metal2 $tx [expr {$yt - 0.2}] [expr {$ty + 0.2}] 0.3
         stack $tx $yt 2 4
     }
-    return [list $tracks $x_start $x_end]
+    return [list $tracks $x_start $x_end $bx $y_top]
 }
 
 # TERMINATION AND X RESISTORS
-# Ra and Rb are an rppd with an rsil part towards vcm, whose +3100 ppm/K cancels the conveyors' drift.
-# The rsil parts get a row of their own with dummies, so the matched pairs sit side by side.
+# The rppd parts stand in one row, the ladder ends (x, n1, out) facing the core's channel, and each rsil
+# part of Ra and Rb stands in line below its rppd part, so that every vcm end and inp face the core's
+# top edge. Ra1/Ra2 sit in the middle with Rb4/Rb3 on either side, mirrored about the row's centre.
+# Each vcm end returns on its own Metal4 arm to the vcm pad, which is the star point.
 proc draw_resistors {} {
     cellname create ccl3_res
     load ccl3_res
-    # name r1 r2 device w l
-    set resistors {
-        dummy_left  vss vss rppd 4 15.16
-        rs          inp n1  rppd 4 15.16
-        ra1         x1  na1 rppd 4 13.89
-        ra2         x2  na2 rppd 4 13.89
-        rb3         x3  nb3 rppd 4 13.89
-        rb4         x4  nb4 rppd 4 13.89
-        rl          out vcm rppd 4 15.16
-        dummy_right vss vss rppd 4 15.16
-        dummy_sil_left  vss vss rsil 1 10.68
-        sa1         na1 vcm rsil 1 10.68
-        sa2         na2 vcm rsil 1 10.68
-        sb3         nb3 vcm rsil 1 10.68
-        sb4         nb4 vcm rsil 1 10.68
-        dummy_sil_right vss vss rsil 1 10.68
+    set pitch 10.0
+    set y_sil -18.0
+
+    # column r1 r2 w l, rppd row
+    set rppd {
+        dummy_left  0 vss vss 4 15.16
+        rs          1 n1  inp 4 15.16
+        rb4         2 x4  nb4 4 13.89
+        ra1         3 x1  na1 4 13.89
+        ra2         4 x2  na2 4 13.89
+        rb3         5 x3  nb3 4 13.89
+        rl          6 out vcm 4 15.16
+        dummy_right 7 vss vss 4 15.16
     }
-    set items {}
-    foreach {name r1 r2 device w l} $resistors {
-        lappend items [list res $name $w $l [list $r1 $r2 vss] $device]
+    # column r1 r2 w l, rsil row
+    set rsil {
+        dummy_sil_left  0 vss vss 1 10.68
+        sb4             2 nb4 vcm 1 10.68
+        sa1             3 na1 vcm 1 10.68
+        sa2             4 na2 vcm 1 10.68
+        sb3             5 nb3 vcm 1 10.68
+        dummy_sil_right 7 vss vss 1 10.68
     }
-    set result [draw_row $items {inp n1 x1 x2 x3 x4 out vcm vss} {inp n1 x1 x2 x3 x4 out vcm vss na1 na2 nb3 nb4} 1.0 0]
-    return $result
+    set x_edge_left -4.5
+    set x_edge_right [expr {7 * $pitch + 8.0}]
+
+    # Rows
+    set top_drops {}
+    set bottom_drops {}
+    set body_drops {}
+    set row_top 0.0
+    foreach {name column r1 r2 w l} $rppd {
+        lassign [res_item $name $w $l [list $r1 $r2 vss] [expr {$column * $pitch}] 0.0 rppd 1] - high drops
+        lappend top_drops [lindex $drops 0]
+        lappend bottom_drops [lindex $drops 1]
+        lappend body_drops [lindex $drops 2]
+        set row_top [expr {max($row_top, $high)}]
+    }
+    set sil_top {}
+    set sil_bottom {}
+    set sil_body {}
+    foreach {name column r1 r2 w l} $rsil {
+        lassign [res_item $name $w $l [list $r1 $r2 vss] [expr {$column * $pitch}] $y_sil rsil 1] - - drops
+        lappend sil_top [lindex $drops 0]
+        lappend sil_bottom [lindex $drops 1]
+        lappend sil_body [lindex $drops 2]
+    }
+
+    # Channel side: ladder ends to the cell edge, bodies and dummies to the vss track
+    set y_vss [expr {$row_top + 1.5}]
+    set y_edge [expr {$y_vss + 2.5}]
+    hline metal4 $y_vss $x_edge_left $x_edge_right 1.0
+    set pins {}
+    foreach drop [concat $top_drops $body_drops] {
+        lassign $drop net xd yd
+        if {$net eq "vss"} {
+            vline metal3 $xd [expr {$yd - 0.2}] [expr {$y_vss + 0.2}] 0.3
+            stack $xd $y_vss 3 4
+        } else {
+            vline metal3 $xd [expr {$yd - 0.4}] $y_edge 1.0
+            via_array $xd $yd 2 3 0.6 0.3
+            pin $net metal3 $xd [expr {$y_edge - 0.3}]
+            dict set pins $net [list $xd $y_edge metal3]
+        }
+    }
+    pin vss metal4 [expr {$x_edge_left + 0.2}] $y_vss
+    dict set pins vss [list $x_edge_left $y_vss metal4]
+
+    # Rsil row: bodies and dummy ends on a vss line along the ring tops, joined to the vss track at the left edge
+    set y_sil_vss [lindex $sil_body 0 2]
+    hline metal4 $y_sil_vss $x_edge_left $x_edge_right 0.4
+    foreach drop $sil_body { stack [lindex $drop 1] [lindex $drop 2] 3 4 }
+    vline metal3 [expr {$x_edge_left + 0.5}] [expr {$y_sil_vss - 0.2}] [expr {$y_vss + 0.2}] 0.4
+    stack [expr {$x_edge_left + 0.5}] $y_sil_vss 3 4
+    stack [expr {$x_edge_left + 0.5}] $y_vss 3 4
+    foreach top $sil_top bottom $sil_bottom {
+        if {[lindex $top 0] ne "vss"} { continue }
+        vline metal3 [lindex $top 1] [expr {[lindex $top 2] - 0.2}] [expr {$y_sil_vss + 0.2}] 0.3
+        vline metal3 [lindex $bottom 1] [expr {[lindex $bottom 2] - 0.2}] [expr {$y_sil_vss + 0.2}] 0.3
+        stack [lindex $top 1] $y_sil_vss 3 4
+        stack [lindex $bottom 1] $y_sil_vss 3 4
+    }
+
+    # Rppd to rsil links, jogging above the rsil ring
+    set y_link [expr {$y_sil_vss + 1.3}]
+    foreach drop $bottom_drops {
+        lassign $drop net xb yb
+        if {$net eq "vss"} {
+            vline metal3 $xb [expr {$y_sil_vss - 0.2}] [expr {$yb + 0.2}] 0.3
+            stack $xb $y_sil_vss 3 4
+            continue
+        }
+        if {![string match n* $net] || $net eq "n1"} { continue }
+        set target [lsearch -index 0 -inline $sil_top $net]
+        set xt [lindex $target 1]
+        set yt [lindex $target 2]
+        vline metal3 $xb [expr {$y_link - 0.4}] [expr {$yb + 0.4}] 0.8
+        hline metal3 $y_link [expr {min($xb, $xt) - 0.4}] [expr {max($xb, $xt) + 0.4}] 0.8
+        vline metal3 $xt [expr {$yt - 0.4}] [expr {$y_link + 0.4}] 0.8
+        via_array $xb $yb 2 3 0.6 0.3
+    }
+
+    # Vcm arms and the star pad; inp to its pad beside them
+    set x_star [expr {3.5 * $pitch}]
+    set y_arm [expr {[lindex $sil_bottom 1 2] - 4.0}]
+    set arm_pitch 4.6
+    # net end, arm track
+    set arms {sb4 1 sa1 0 sa2 0 sb3 1 rl 2}
+    set ends [concat [lrange $sil_bottom 1 4] [list [lindex $bottom_drops 6]]]
+    foreach {name track} $arms drop $ends {
+        lassign $drop net xd yd
+        set ya [expr {$y_arm - $track * $arm_pitch}]
+        vline metal3 $xd [expr {$ya - 0.4}] [expr {$yd + 0.4}] 0.8
+        via_array $xd $ya 3 4 0.62 2.6
+        hline metal4 $ya [expr {min($xd, $x_star) - 0.5}] [expr {max($xd, $x_star) + 0.5}] 3.0
+    }
+    set y_pad_top [expr {$y_arm + 1.5}]
+    set y_pad_bottom [expr {$y_arm - 2 * $arm_pitch - 1.5}]
+    rect metal4 [expr {$x_star - 3.0}] $y_pad_bottom [expr {$x_star + 3.0}] $y_pad_top
+    set y_star [expr {($y_pad_top + $y_pad_bottom) / 2.0}]
+    via_array $x_star $y_star 4 7 5.6 [expr {$y_pad_top - $y_pad_bottom - 0.4}]
+    pin vcm metal7 $x_star $y_star
+    dict set pins vcm [list $x_star $y_star metal7]
+
+    lassign [lindex $bottom_drops 1] - x_inp y_inp_end
+    set y_inp [expr {$y_pad_bottom + 3.0}]
+    vline metal3 $x_inp [expr {$y_inp - 1.0}] [expr {$y_inp_end + 0.4}] 1.0
+    via_array $x_inp $y_inp_end 2 3 0.6 0.3
+    via_array $x_inp $y_inp 3 7 4.0 4.0
+    pin inp metal7 $x_inp $y_inp
+    dict set pins inp [list $x_inp $y_inp metal7]
+    return $pins
 }
 
 # CONVEYORS
@@ -409,159 +518,234 @@ proc place_block {cell name result x y {orient ""}} {
 }
 
 proc draw_core {} {
-    global pitch_track
     set banks [draw_banks]
     set pos [draw_ccii_pos]
     set neg [draw_ccii_neg]
-    set resistors [draw_resistors]
+    set res_pins [draw_resistors]
     cellname create ccl3_core
 
-    # Floorplan
-    # The banks, u4 and u3 sit below a channel across the core, and u1, the
-    # resistor row and u2 sit above it upside down, so every block's ports face
-    # the channel and the ladder nodes need only short risers. Risers share the
-    # gaps beside the conveyor columns, and the conveyors face the middle, so
-    # n2 and the x nodes stay between the two columns.
-    set riser_gap 2.0
-    set column_w [expr {max([lindex [cell_box ccii_pos] 2] - [lindex [cell_box ccii_pos] 0], \
-        [lindex [cell_box ccii_neg] 2] - [lindex [cell_box ccii_neg] 0])}]
-    set bank1_w [expr {[lindex [cell_box cap_bank1] 2] - [lindex [cell_box cap_bank1] 0]}]
-    set bank2_w [expr {[lindex [cell_box cap_bank2] 2] - [lindex [cell_box cap_bank2] 0]}]
-    set res_w [expr {[lindex [cell_box ccl3_res] 2] - [lindex [cell_box ccl3_res] 0]}]
-    set middle_w [expr {max($bank2_w, $res_w)}]
-    set outer_gap [expr {7 * $riser_gap + 4.0}]
-    set left_gap [expr {29 * $riser_gap + 4.0}]
-    set right_gap [expr {26 * $riser_gap + 4.0}]
-
-    set x_c1 0.0
-    set x_left_column [expr {$bank1_w + $outer_gap}]
-    set x_middle [expr {$x_left_column + $column_w + $left_gap}]
-    set x_right_column [expr {$x_middle + $middle_w + $right_gap}]
-    set x_c3 [expr {$x_right_column + $column_w + $outer_gap}]
-    set pos_w [expr {[lindex [cell_box ccii_pos] 2] - [lindex [cell_box ccii_pos] 0]}]
-    set neg_w [expr {[lindex [cell_box ccii_neg] 2] - [lindex [cell_box ccii_neg] 0]}]
+    # FLOORPLAN
+    # The banks, u4 and u3 sit below a channel across the core, and u1, the resistor block and u2 above
+    # it, upside down, so every block's ports face the channel. The columns face the C2 bank, whose axis
+    # is the core's axis of symmetry. The lower blocks are aligned at their top edges and the upper ones at
+    # their bottom edges, so that the ports of both conveyor types meet the channel at the same heights.
+    set outer_gap 14.0
+    set middle_gap 48.0
+    foreach cell {ccii_pos ccii_neg cap_bank1 cap_bank2 cap_bank3 ccl3_res} {
+        lassign [cell_box $cell] x1 y1 x2 y2
+        dict set width $cell [expr {$x2 - $x1}]
+        dict set height $cell [expr {$y2 - $y1}]
+    }
+    set column_w [expr {max([dict get $width ccii_pos], [dict get $width ccii_neg])}]
+    set x_left_column [expr {[dict get $width cap_bank1] + $outer_gap}]
+    set x_left_edge [expr {$x_left_column + $column_w}]
+    set x_c2 [expr {$x_left_edge + $middle_gap}]
+    set x_axis [expr {$x_c2 + [dict get $width cap_bank2] / 2.0}]
+    set x_right_column [expr {2 * $x_axis - $x_left_edge}]
+    set x_right_edge [expr {$x_right_column + $column_w}]
+    set x_c3 [expr {$x_right_edge + $outer_gap}]
+    set x_high [expr {$x_c3 + [dict get $width cap_bank3]}]
+    set y_lower_top [expr {max([dict get $height ccii_pos], [dict get $height ccii_neg], [dict get $height cap_bank2])}]
 
     set blocks {}
-    dict set blocks c1 [place_block cap_bank1 c1 [dict get $banks cap_bank1] $x_c1 0]
-    dict set blocks u4 [place_block ccii_neg u4 $neg [expr {$x_left_column + $column_w - $neg_w}] 0 h]
-    dict set blocks c2 [place_block cap_bank2 c2 [dict get $banks cap_bank2] $x_middle 0]
-    dict set blocks u3 [place_block ccii_pos u3 $pos $x_right_column 0]
-    dict set blocks c3 [place_block cap_bank3 c3 [dict get $banks cap_bank3] $x_c3 0 h]
-    load ccl3_core
+    dict set blocks c1 [place_block cap_bank1 c1 [dict get $banks cap_bank1] 0.0 [expr {$y_lower_top - [dict get $height cap_bank1]}]]
+    dict set blocks u4 [place_block ccii_neg u4 $neg [expr {$x_left_edge - [dict get $width ccii_neg]}] [expr {$y_lower_top - [dict get $height ccii_neg]}] h]
+    dict set blocks c2 [place_block cap_bank2 c2 [dict get $banks cap_bank2] $x_c2 [expr {$y_lower_top - [dict get $height cap_bank2]}]]
+    dict set blocks u3 [place_block ccii_pos u3 $pos $x_right_column [expr {$y_lower_top - [dict get $height ccii_pos]}]]
+    dict set blocks c3 [place_block cap_bank3 c3 [dict get $banks cap_bank3] $x_c3 [expr {$y_lower_top - [dict get $height cap_bank3]}] h]
 
-    # Block pins to core nets
-    set bank_nets {top trim0 trim1 trim2 vss}
-    set conveyor_nets {y x z vdda vss vbp vcp vbn vcn}
-    # block, its nets in port order, the side its risers take and the slot of the first one
-    set links {
-        c1 {n1 trim0 trim1 trim2 vss} right 1
-        u1 {n1 x1 n2 vdda vss vbp vcp vbn vcn} right 1
-        u4 {n2 x4 n1 vdda vss vbp vcp vbn vcn} right 10
-        rres {inp n1 x1 x2 x3 x4 out vcm vss} left 1
-        c2 {n2 trim0 trim1 trim2 vss} right 1
-        u2 {out x2 n2 vdda vss vbp vcp vbn vcn} left 1
-        u3 {n2 x3 out vdda vss vbp vcp vbn vcn} left 10
-        c3 {out trim0 trim1 trim2 vss} left 1
-    }
+    # CHANNEL
+    # Metal4 tracks for the trim and bias lines and the lower X nodes, TopMetal1 for the ladder nodes and
+    # the supplies, and Metal4 again for the upper X nodes next to the upper blocks.
+    set y0 [expr {$y_lower_top + 3.0}]
+    set channel [dict create \
+        trim0 [expr {$y0 + 1.0}] trim1 [expr {$y0 + 3.0}] trim2 [expr {$y0 + 5.0}] \
+        vbp [expr {$y0 + 7.0}] vcp [expr {$y0 + 9.0}] vbn [expr {$y0 + 11.0}] vcn [expr {$y0 + 13.0}] \
+        x4 [expr {$y0 + 16.5}] x3 [expr {$y0 + 21.1}] \
+        n1 [expr {$y0 + 27.0}] n2 [expr {$y0 + 32.0}] out [expr {$y0 + 37.0}] \
+        vss [expr {$y0 + 47.0}] vdda [expr {$y0 + 62.0}] \
+        x1 [expr {$y0 + 71.5}] x2 [expr {$y0 + 76.1}]]
+    set layer_of {trim0 metal4 trim1 metal4 trim2 metal4 vbp metal4 vcp metal4 vbn metal4 vcn metal4
+        x1 metal4 x2 metal4 x3 metal4 x4 metal4 n1 metal6 n2 metal6 out metal6 vss metal6 vdda metal6}
+    set wide_of {trim0 0.4 trim1 0.4 trim2 0.4 vbp 0.4 vcp 0.4 vbn 0.4 vcn 0.4
+        x1 3.0 x2 3.0 x3 3.0 x4 3.0 n1 3.0 n2 3.0 out 3.0 vss 12.0 vdda 12.0}
+    set y_upper [expr {$y0 + 80.0}]
 
-    # Channel tracks, ladder nodes nearest the lower blocks
-    set y_high 0
-    dict for {name block} $blocks {
-        set y_high [expr {max($y_high, [lindex $block 4])}]
-    }
-    set core_nets {n1 n2 out x1 x2 x3 x4 inp vcm trim0 trim1 trim2 vbp vcp vbn vcn}
-    set y_channel [expr {$y_high + 3.0}]
-    set channel {}
-    foreach net $core_nets {
-        dict set channel $net $y_channel
-        set y_channel [expr {$y_channel + $pitch_track}]
-    }
-    # Supplies take the last two tracks, each under a TopMetal1 strap
-    set supplies {vdda vss}
-    dict set channel vdda [expr {$y_channel + 4.0}]
-    dict set channel vss [expr {$y_channel + 14.0}]
-
-    # Upper blocks
-    set y_upper [expr {$y_channel + 14.0 + 4.0 + 3.0}]
-    dict set blocks rres [place_block ccl3_res rres $resistors $x_middle $y_upper v]
-    dict set blocks u1 [place_block ccii_pos u1 $pos [expr {$x_left_column + $column_w - $pos_w}] $y_upper 180]
+    dict set blocks u1 [place_block ccii_pos u1 $pos [expr {$x_left_edge - [dict get $width ccii_pos]}] $y_upper 180]
     dict set blocks u2 [place_block ccii_neg u2 $neg $x_right_column $y_upper v]
+    set x_res [expr {$x_axis - 3.5 * 10.0}]
+    lassign [cell_box ccl3_res] rx1 ry1 rx2 ry2
+    load ccl3_core
+    box values [um [expr {$x_res + $rx1}]] [um $y_upper] [um [expr {$x_res + $rx1}]] [um $y_upper]
+    getcell ccl3_res v
+    identify rres
+    set res {}
+    dict for {net pin} $res_pins {
+        lassign $pin px py layer
+        dict set res $net [list [expr {$x_res + $px}] [expr {$y_upper + $ry2 - $py}] $layer]
+    }
+    lassign [dict get $res vss] xp yp
+    dict set blocks rres [list [dict create vss $yp] $xp [expr {$x_res + $rx2}]]
     load ccl3_core
 
-    # Risers, in typed slots counted outward from each block edge
-    set x_high 0
-    dict for {name block} $blocks {
-        set x_high [expr {max($x_high, [lindex $block 3])}]
-    }
+    # RISERS
+    # Each riser is typed as net, x and width, and joins every port of its net that it lists, block and
+    # inner net, to the channel. Ladder and X risers are wide Metal3, supply risers TopMetal2.
+    set L [expr {$x_left_edge + 2.0}]
+    set R [expr {$x_right_column - 2.0}]
+    set risers [list \
+        x1   [expr {$L + 2.0}]  3.0 {u1 x} \
+        n2   [expr {$L + 6.5}]  3.0 {u1 z u4 y} \
+        n1   [expr {$L + 11.0}] 3.0 {u1 y u4 z} \
+        x4   [expr {$L + 15.5}] 3.0 {u4 x} \
+        vdda [expr {$L + 21.0}] 4.0 {u1 vdda u4 vdda} \
+        vss  [expr {$L + 27.0}] 4.0 {u1 vss u4 vss rres vss} \
+        vbp  [expr {$L + 31.0}] 0.3 {u1 vbp u4 vbp} \
+        vcp  [expr {$L + 33.0}] 0.3 {u1 vcp u4 vcp} \
+        vbn  [expr {$L + 35.0}] 0.3 {u1 vbn u4 vbn} \
+        vcn  [expr {$L + 37.0}] 0.3 {u1 vcn u4 vcn} \
+        x2   [expr {$R - 2.0}]  3.0 {u2 x} \
+        n2   [expr {$R - 6.5}]  3.0 {u2 z u3 y} \
+        out  [expr {$R - 11.0}] 3.0 {u2 y u3 z} \
+        x3   [expr {$R - 15.5}] 3.0 {u3 x} \
+        vdda [expr {$R - 21.0}] 4.0 {u2 vdda u3 vdda} \
+        vss  [expr {$R - 27.0}] 4.0 {u2 vss u3 vss} \
+        vbp  [expr {$R - 31.0}] 0.3 {u2 vbp u3 vbp} \
+        vcp  [expr {$R - 33.0}] 0.3 {u2 vcp u3 vcp} \
+        vbn  [expr {$R - 35.0}] 0.3 {u2 vbn u3 vbn} \
+        vcn  [expr {$R - 37.0}] 0.3 {u2 vcn u3 vcn} \
+        trim0 [expr {[lindex [dict get $blocks c1] 2] + 2.0}] 0.3 {c1 trim0} \
+        trim1 [expr {[lindex [dict get $blocks c1] 2] + 4.0}] 0.3 {c1 trim1} \
+        trim2 [expr {[lindex [dict get $blocks c1] 2] + 6.0}] 0.3 {c1 trim2} \
+        vss  [expr {[lindex [dict get $blocks c1] 2] + 8.0}] 0.3 {c1 vss} \
+        trim0 [expr {[lindex [dict get $blocks c2] 2] + 2.0}] 0.3 {c2 trim0} \
+        trim1 [expr {[lindex [dict get $blocks c2] 2] + 4.0}] 0.3 {c2 trim1} \
+        trim2 [expr {[lindex [dict get $blocks c2] 2] + 6.0}] 0.3 {c2 trim2} \
+        vss  [expr {[lindex [dict get $blocks c2] 2] + 8.0}] 0.3 {c2 vss} \
+        trim0 [expr {[lindex [dict get $blocks c3] 1] - 2.0}] 0.3 {c3 trim0} \
+        trim1 [expr {[lindex [dict get $blocks c3] 1] - 4.0}] 0.3 {c3 trim1} \
+        trim2 [expr {[lindex [dict get $blocks c3] 1] - 6.0}] 0.3 {c3 trim2} \
+        vss  [expr {[lindex [dict get $blocks c3] 1] - 8.0}] 0.3 {c3 vss}]
 
     set reach {}
-    set supply_risers {}
-    foreach {name nets side first} $links {
-        lassign [dict get $blocks $name] ports left right
-        set inner_nets [expr {[string match c* $name] ? $bank_nets : ([string match u* $name] ? $conveyor_nets : $nets)}]
-        set n [expr {$first - 1}]
-        foreach net $nets inner $inner_nets {
-            set y_port [dict get $ports $inner]
-            incr n
-            set wide [expr {$net in $supplies}]
-            set width [expr {$wide ? 1.2 : 0.4}]
-            if {$side eq "left"} {
-                set x_riser [expr {$left - 1.0 - $n * $riser_gap}]
-                hline metal4 $y_port $x_riser $left $width
+    foreach {net xr width ports} $risers {
+        set ys [list [dict get $channel $net]]
+        foreach {name inner} $ports {
+            lassign [dict get $blocks $name] block_ports left right
+            set y_port [dict get $block_ports $inner]
+            lappend ys $y_port
+            set stub_w [expr {$width > 0.3 ? min($width, 1.6) : 0.4}]
+            if {$xr > $right} {
+                hline metal4 $y_port [expr {$right - 0.2}] [expr {$xr + $width / 2.0}] $stub_w
             } else {
-                set x_riser [expr {$right + 1.0 + $n * $riser_gap}]
-                hline metal4 $y_port $right $x_riser $width
+                hline metal4 $y_port [expr {$xr - $width / 2.0}] [expr {$left + 0.2}] $stub_w
             }
-            set y_top [dict get $channel $net]
-            if {[dict exists $reach $net]} {
-                lassign [dict get $reach $net] lo hi
-                dict set reach $net [list [expr {min($lo, $x_riser)}] [expr {max($hi, $x_riser)}]]
+            if {$net in {vdda vss} && $width > 0.3} {
+                via_array $xr $y_port 4 7 [expr {$width - 0.2}] 1.5
+            } elseif {$width > 0.3} {
+                via_array $xr $y_port 3 4 [expr {$width - 0.2}] 1.4
             } else {
-                dict set reach $net [list $x_riser $x_riser]
-            }
-            stack $x_riser $y_port 3 4
-            vline metal3 $x_riser [expr {min($y_port, $y_top) - 0.2}] [expr {max($y_port, $y_top) + 0.2}] [expr {$wide ? 1.2 : 0.3}]
-            stack $x_riser $y_top 3 4
-            if {$wide} {
-                # Magic turns a wide cut into an array of vias
-                foreach y_end [list $y_port $y_top] {
-                    square metal4 $x_riser $y_end 1.2
-                    square via3 $x_riser $y_end 0.8
-                }
-                stack $x_riser $y_top 4 6
-                dict lappend supply_risers $net $x_riser
+                stack $xr $y_port 3 4
             }
         }
-    }
-
-    # Channel and core pins
-    # Each track runs between its outermost risers and on to the nearer core edge, where its pin is.
-    dict for {net yt} $channel {
-        lassign [dict get $reach $net] lo hi
-        if {$lo + $hi < $x_high} {
-            hline metal4 $yt -1.0 [expr {$hi + 0.2}] 0.4
-            pin $net metal4 -0.8 $yt
-        } else {
-            hline metal4 $yt [expr {$lo - 0.2}] [expr {$x_high + 1.0}] 0.4
-            pin $net metal4 [expr {$x_high + 0.8}] $yt
-        }
-    }
-
-    # Supply straps
-    foreach net $supplies {
+        set layer [expr {$net in {vdda vss} && $width > 0.3 ? "metal7" : "metal3"}]
+        set ext [expr {$width > 0.3 ? 1.0 : 0.2}]
+        vline $layer $xr [expr {[tcl::mathfunc::min {*}$ys] - $ext}] [expr {[tcl::mathfunc::max {*}$ys] + $ext}] $width
         set yt [dict get $channel $net]
-        hline metal6 $yt -1.0 [expr {$x_high + 1.0}] 8.0
-        hline metal4 $yt -1.0 [expr {$x_high + 1.0}] 0.4
-        for {set x 1.0} {$x < $x_high} {set x [expr {$x + 20.0}]} {
-            # A strap via next to a riser's own stack would break Metal5 spacing
-            set near 0
-            foreach xr [dict get $supply_risers $net] {
-                if {abs($x - $xr) < 1.4} { set near 1 }
+        set track_layer [dict get $layer_of $net]
+        if {$layer eq "metal7"} {
+            via_array $xr $yt 6 7 [expr {$width - 0.2}] 10.0
+        } elseif {$track_layer eq "metal6"} {
+            via_array $xr $yt 3 6 [expr {$width - 0.2}] 2.6
+        } elseif {$width > 0.3} {
+            via_array $xr $yt 3 4 [expr {$width - 0.2}] 2.6
+        } elseif {$net eq "vss"} {
+            stack $xr $yt 3 6
+        } else {
+            stack $xr $yt 3 4
+        }
+        dict lappend reach $net $xr
+    }
+
+    # Bank top plates straight up to their ladder tracks on the banks' own TopMetal2 lines
+    foreach {name net} {c1 n1 c2 n2 c3 out} {
+        set block [dict get $blocks $name]
+        lassign [dict get $banks [dict get {c1 cap_bank1 c2 cap_bank2 c3 cap_bank3} $name]] - x_start x_end bx y_top
+        set cell [dict get {c1 cap_bank1 c2 cap_bank2 c3 cap_bank3} $name]
+        lassign [cell_box $cell] bx1 by1 bx2 by2
+        load ccl3_core
+        set x0 [expr {[lindex $block 3] - ($bx2 - $bx1)}]
+        set y_block [expr {[lindex $block 4] - ($by2 - $by1)}]
+        set xb [expr {$name eq "c3" ? $x0 + $bx2 - $bx : $x0 + $bx - $bx1}]
+        set yb [expr {$y_block + $y_top - $by1}]
+        set yt [dict get $channel $net]
+        vline metal7 $xb $yb [expr {$yt + 1.5}] 3.0
+        via_array $xb $yt 6 7 2.8 2.8
+        dict lappend reach $net $xb
+    }
+
+    # Resistor block ends straight down to their tracks
+    foreach net {n1 x1 x2 x3 x4 out} {
+        lassign [dict get $res $net] xp yp
+        set yt [dict get $channel $net]
+        vline metal3 $xp [expr {$yt - 1.4}] $yp 1.0
+        if {[dict get $layer_of $net] eq "metal6"} {
+            via_array $xp $yt 3 6 0.8 2.6
+        } else {
+            via_array $xp $yt 3 4 0.8 2.6
+        }
+        dict lappend reach $net $xp
+    }
+
+    # CHANNEL TRACKS AND PINS
+    # A track is wide between its outermost risers; the test taps of the X nodes and n2 run on to the
+    # core's left edge at the least width, n1 and out to the nearer edge at full width.
+    dict for {net yt} $channel {
+        set xs [dict get $reach $net]
+        set lo [tcl::mathfunc::min {*}$xs]
+        set hi [tcl::mathfunc::max {*}$xs]
+        set layer [dict get $layer_of $net]
+        set width [dict get $wide_of $net]
+        if {$net in {vdda vss}} {
+            hline $layer $yt [expr {$lo - 3.0}] [expr {$hi + 3.0}] $width
+            continue
+        }
+        hline $layer $yt [expr {$lo - $width / 2.0}] [expr {$hi + $width / 2.0}] $width
+        switch $net {
+            out {
+                hline $layer $yt $hi [expr {$x_high + 1.0}] $width
+                pin out $layer [expr {$x_high + 0.5}] $yt
             }
-            if {$near} { continue }
-            stack $x $yt 4 6
+            n1 {
+                hline $layer $yt -1.0 $lo $width
+                pin n1 $layer -0.5 $yt
+            }
+            default {
+                set tap [expr {$layer eq "metal6" ? 1.64 : 0.4}]
+                hline $layer $yt -1.0 $lo $tap
+                pin $net $layer -0.5 $yt
+            }
         }
     }
+
+    # SUPPLIES, INP AND VCM
+    # vdda and vss enter at the core's top edge on TopMetal2 straps over the resistor block, beside the
+    # inp and vcm pads there.
+    lassign [cell_box ccl3_core] - - - y_core_top
+    load ccl3_core
+    foreach {net dx} {vdda -13.5 vss 13.5} {
+        set xs [expr {$x_axis + $dx}]
+        set yt [dict get $channel $net]
+        vline metal7 $xs [expr {$yt - 5.0}] [expr {$y_core_top + 1.0}] 10.0
+        via_array $xs $yt 6 7 9.6 10.0
+        pin $net metal7 $xs [expr {$y_core_top + 0.5}]
+    }
+    foreach net {inp vcm} {
+        lassign [dict get $res $net] xp yp
+        vline metal7 $xp $yp [expr {$y_core_top + 1.0}] [expr {$net eq "vcm" ? 5.8 : 4.2}]
+        pin $net metal7 $xp [expr {$y_core_top + 0.5}]
+    }
+    return [list $x_axis $channel $res]
 }
 
 draw_core

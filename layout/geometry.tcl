@@ -32,8 +32,11 @@ proc via_array {x y lo hi w h} {
     for {set m $lo} {$m < $hi} {incr m} {
         set cw [expr {max($w, [dict get $least $m])}]
         set ch [expr {max($h, [dict get $least $m])}]
-        rect metal$m [expr {$x - $cw / 2.0 - 0.1}] [expr {$y - $ch / 2.0 - 0.1}] [expr {$x + $cw / 2.0 + 0.1}] [expr {$y + $ch / 2.0 + 0.1}]
-        rect metal[expr {$m + 1}] [expr {$x - $cw / 2.0 - 0.1}] [expr {$y - $ch / 2.0 - 0.1}] [expr {$x + $cw / 2.0 + 0.1}] [expr {$y + $ch / 2.0 + 0.1}]
+        # TopMetal1 must enclose TopVia1 by 0.42 um
+        set below 0.1
+        set above [expr {$m == 5 ? 0.45 : 0.1}]
+        rect metal$m [expr {$x - $cw / 2.0 - $below}] [expr {$y - $ch / 2.0 - $below}] [expr {$x + $cw / 2.0 + $below}] [expr {$y + $ch / 2.0 + $below}]
+        rect metal[expr {$m + 1}] [expr {$x - $cw / 2.0 - $above}] [expr {$y - $ch / 2.0 - $above}] [expr {$x + $cw / 2.0 + $above}] [expr {$y + $ch / 2.0 + $above}]
         rect via$m [expr {$x - $cw / 2.0}] [expr {$y - $ch / 2.0}] [expr {$x + $cw / 2.0}] [expr {$y + $ch / 2.0}]
     }
 }
@@ -132,8 +135,8 @@ proc mos_item {name type w l nf nets x y} {
     return [list [expr {$x_right + 0.4}] [expr {$ring_top + 0.6}] $drops]
 }
 
-proc res_item {name w l nets x y {device rppd}} {
-    # nets: r1 r2 body
+proc res_item {name w l nets x y {device rppd} {centred 0}} {
+    # nets: r1 r2 body; with centred set, x is the centre of the device
     # Magic writes EXTBlock over rsil too, so its ring stands 0.15 um further off for EXTB.c
     set ring_gap [dict get {rppd 0 rsil 0.15} $device]
     set spacing {}
@@ -142,6 +145,14 @@ proc res_item {name w l nets x y {device rppd}} {
     }
     set bbox [place $device $name $x $y w $w l $l bar 0 guard 1 {*}$spacing]
     lassign $bbox x1 y1 x2 y2
+    if {$centred} {
+        set shift [expr {$x - ($x1 + $x2) / 2.0}]
+        select cell $name
+        if {$shift >= 0} { move e [um $shift] } else { move w [um [expr {-$shift}]] }
+        select clear
+        set x1 [expr {$x1 + $shift}]
+        set x2 [expr {$x2 + $shift}]
+    }
     set cx [expr {($x1 + $x2) / 2.0}]
     set cy [expr {($y1 + $y2) / 2.0}]
 
