@@ -78,6 +78,21 @@ straps along the upper edge of the channel, but inside the blocks they stay on 0
 sizes of each leaf sit in one table in the script (draw_ccii_pos, draw_ccii_neg, draw_bias_gen), and the
 bank unit and base sizes in draw_banks.
 
+Extraction is capacitance only, so the drawn wires' resistance is measured by layout/wires.tcl (bench
+wires). It flattens the GDS, builds a resistor network of the metal and via shapes between the two ends of
+each path in a paths file, and prints each path's resistance with the kit's typical and high-end sheet and
+via resistances (libs.tech/magic/ihp-sg13g2-extract.tech) and its largest current over the kit's
+current-density rule at 105 C (libs.doc/doc/SG13G2_os_process_spec.pdf, Section 2.15). It also prints the
+drawn lengths of n1 and out and the part of n2 that has no mirror image about the C2 bank's axis. The layout
+script writes the paths file beside the GDS (build/layout/ccl3_core.paths), one record a line, with
+coordinates in um in the top cell:
+
+| record | meaning |
+|---|---|
+| `path NAME GROUP CURRENT_A LAYER X Y LAYER X Y` | series path with its peak current; GROUP is arm (star point first), series or rail |
+| `length NAME LAYER X Y` | drawn length of the net at the point, Metal2 and above; the first two are compared |
+| `mirror NAME AXIS_X LAYER X Y` | part of that length without an image about x = AXIS_X |
+
 ![ccl3_core layout](doc/ccl3_core_layout.png)
 
 signoff/ccl3_core.toml checks both blocks (DRC, LVS, capacitance extraction, the flat loss through the
@@ -157,7 +172,7 @@ func run of `make`, because `signoff run` repeats it. records, curves, plots, be
 long runs outside CI, and their results are committed with the commit they ran on.
 
 While designing, one bench runs at one corner with `signoff sim signoff/lpf3.toml BENCH --corner typical`.
-Project benches that gate no locked row are ccii, ccii_loop, banks, switches, seq and powerup.
+Project benches that gate no locked row are ccii, ccii_loop, banks, switches, seq, powerup and wires.
 
 ## Open items
 
