@@ -526,7 +526,6 @@ proc index_shapes {shapes} {
     global metal_layers cut_layers layer_of rect_of touches cuts_on lower upper count_shapes grid
     set count_shapes 0
     foreach {layer gds magic} $metal_layers {
-        set ids {}
         foreach rect [expr {[dict exists $shapes $layer] ? [dict get $shapes $layer] : {}}] {
             set id [incr count_shapes]
             set layer_of($id) $layer
@@ -681,6 +680,15 @@ proc join_nodes {a b} {
     }
 }
 
+proc cut_root {heads cut} {
+    upvar $heads head
+    while {$head($cut) != $cut} {
+        set head($cut) $head($head($cut))
+        set cut $head($cut)
+    }
+    return $cut
+}
+
 proc cut_arrays {cuts} {
     global lower upper rect_of
     set pairs {}
@@ -689,30 +697,39 @@ proc cut_arrays {cuts} {
     }
     set arrays {}
     dict for {pair members} $pairs {
-        set groups {}
+        set size 1
+        foreach cut $members {
+            set size [expr {max($size, [width_of $rect_of($cut)])}]
+        }
+        set step [expr {3 * $size}]
+        array unset cell
+        array unset head
         foreach cut $members {
             lassign $rect_of($cut) x0 y0 x1 y1
-            set reach [expr {2 * min($x1 - $x0, $y1 - $y0)}]
-            set joined {}
-            set kept {}
-            foreach group $groups {
-                set near 0
-                foreach other $group {
+            set reach [expr {2 * [width_of $rect_of($cut)]}]
+            set i [expr {$x0 / $step}]
+            set j [expr {$y0 / $step}]
+            set head($cut) $cut
+            foreach key [list [expr {$i - 1}],[expr {$j - 1}] $i,[expr {$j - 1}] [expr {$i + 1}],[expr {$j - 1}] \
+                              [expr {$i - 1}],$j $i,$j [expr {$i + 1}],$j \
+                              [expr {$i - 1}],[expr {$j + 1}] $i,[expr {$j + 1}] [expr {$i + 1}],[expr {$j + 1}]] {
+                if {![info exists cell($key)]} {
+                    continue
+                }
+                foreach other $cell($key) {
                     lassign $rect_of($other) u0 v0 u1 v1
                     if {max($u0 - $x1, $x0 - $u1) <= $reach && max($v0 - $y1, $y0 - $v1) <= $reach} {
-                        set near 1
-                        break
+                        set head([cut_root head $other]) [cut_root head $cut]
                     }
                 }
-                if {$near} {
-                    lappend joined {*}$group
-                } else {
-                    lappend kept $group
-                }
             }
-            set groups [linsert $kept end [linsert $joined end $cut]]
+            lappend cell($i,$j) $cut
         }
-        foreach group $groups {
+        set groups {}
+        foreach cut $members {
+            dict lappend groups [cut_root head $cut] $cut
+        }
+        foreach group [dict values $groups] {
             lappend arrays [list {*}$pair $group]
         }
     }
