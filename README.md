@@ -81,10 +81,12 @@ bank unit and base sizes in draw_banks.
 Extraction is capacitance only, so the drawn wires' resistance is measured by layout/wires.tcl (bench
 wires). It flattens the GDS, builds a resistor network of the metal and via shapes between the two ends of
 each path in a paths file, and prints each path's resistance with the kit's typical and high-end sheet and
-via resistances (libs.tech/magic/ihp-sg13g2-extract.tech) and its largest current over the kit's
-current-density rule at 105 C (libs.doc/doc/SG13G2_os_process_spec.pdf, Section 2.15). It also prints the
-drawn lengths of n1 and out and the part of n2 that has no mirror image about the C2 bank's axis. The layout
-script writes the paths file beside the GDS (build/layout/ccl3_core.paths), one record a line, with
+via resistances (libs.tech/magic/ihp-sg13g2-extract.tech). It also prints the highest ratio of the path's
+peak current to the kit's current-density rule at 105 C (libs.doc/doc/SG13G2_os_process_spec.pdf,
+Section 2.15) over every strap and via array on the path, the drawn lengths of n1 and out, and the part of
+n2 that has no mirror image about the C2 bank's axis. The bench reads the core's paths file,
+build/layout/ccl3_core.paths, beside the GDS. The present core has no paths file of its own yet, so the wire
+rows stand on signoff/pending with the figures of one typed for it. Each record is one line, with
 coordinates in um in the top cell:
 
 | record | meaning |
