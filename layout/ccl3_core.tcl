@@ -186,6 +186,7 @@ proc draw_bank {cell unit base pattern switches order shift} {
 # top edge. Ra1/Ra2 sit in the middle with Rb4/Rb3 on either side, mirrored about the row's centre.
 # Each vcm end returns on its own Metal4 arm to the vcm pad, which is the star point.
 proc draw_resistors {} {
+    global res_points
     cellname create ccl3_res
     load ccl3_res
     set pitch 10.0
@@ -221,6 +222,8 @@ proc draw_resistors {} {
     set row_top 0.0
     foreach {name column r1 r2 w l} $rppd {
         lassign [res_item $name $w $l [list $r1 $r2 vss] [expr {$column * $pitch}] 0.0 rppd 1] - high drops
+        dict set res_points $name top [lrange [lindex $drops 0] 1 2]
+        dict set res_points $name bottom [lrange [lindex $drops 1] 1 2]
         lappend top_drops [lindex $drops 0]
         lappend bottom_drops [lindex $drops 1]
         lappend body_drops [lindex $drops 2]
@@ -231,6 +234,8 @@ proc draw_resistors {} {
     set sil_body {}
     foreach {name column r1 r2 w l} $rsil {
         lassign [res_item $name $w $l [list $r1 $r2 vss] [expr {$column * $pitch}] $y_sil rsil 1] - - drops
+        dict set res_points $name top [lrange [lindex $drops 0] 1 2]
+        dict set res_points $name bottom [lrange [lindex $drops 1] 1 2]
         lappend sil_top [lindex $drops 0]
         lappend sil_bottom [lindex $drops 1]
         lappend sil_body [lindex $drops 2]
@@ -247,7 +252,7 @@ proc draw_resistors {} {
             vline metal3 $xd [expr {$yd - 0.2}] [expr {$y_vss + 0.2}] 0.3
             stack $xd $y_vss 3 4
         } else {
-            vline metal3 $xd [expr {$yd - 0.4}] $y_edge 1.0
+            vline metal3 $xd [expr {$yd - 0.4}] $y_edge 2.4
             via_array $xd $yd 2 3 0.6 0.3
             pin $net metal3 $xd [expr {$y_edge - 0.3}]
             dict set pins $net [list $xd $y_edge metal3]
@@ -300,7 +305,8 @@ proc draw_resistors {} {
     foreach {name track} $arms drop $ends {
         lassign $drop net xd yd
         set ya [expr {$y_arm - $track * $arm_pitch}]
-        vline metal3 $xd [expr {$ya - 0.4}] [expr {$yd + 0.4}] 0.8
+        # R_L's end has no rsil below it, so its drop is the long one and is drawn wider
+        vline metal3 $xd [expr {$ya - 0.4}] [expr {$yd + 0.4}] [expr {$name eq "rl" ? 2.0 : 0.8}]
         via_array $xd $ya 3 4 0.62 2.6
         hline metal4 $ya [expr {min($xd, $x_star) - 0.5}] [expr {max($xd, $x_star) + 0.5}] 3.0
     }
@@ -367,11 +373,12 @@ proc draw_ccii_pos {} {
         XCF dummy:M1 M1.1 M2.1 M2.2 M1.2 dummy:M1
     }
     set items [device_items $devices $order $passives]
-    # The ports are the top tracks, so that they sit at one height in both conveyor types
+    # The ports are the top tracks, so that they sit at one height in both conveyor types, and the
+    # supplies run between y and z to keep the ladder nodes of one conveyor apart
     set tracks {
         {{vss 2.0} o1 a so z1 sz n1 d2 vcn n2 cc}
         {vbp cs {vdda 2.0} px pz}
-        {vbn vcp vcn z1 d2 cs a cc px pz o1 {vss 2.0} {vdda 2.0} y {z 1.6} {x 1.6}}
+        {vbn vcp vcn z1 d2 cs a cc px pz o1 y {vss 2.0} {vdda 2.0} {z 1.6} {x 1.6}}
     }
     set risers {{vss 1.6} o1 a z1 d2 vcn cc cs {vdda 1.6} px pz}
     set port_rows {y 2 x 2 z 2 vdda 2 vss 2 vbp 1 vcp 2 vbn 2 vcn 2}
@@ -434,7 +441,7 @@ proc draw_ccii_neg {} {
     set tracks {
         {vbn {vss 2.0} o1 a so z1 sz n1 d2 vcn n2 sb vcpl cc s1}
         {vbp cs {vdda 2.0} px p1 pd p2 vcpl}
-        {vcp vcn z1 d2 cs a s1 vcpl p2 pd p1 cc px o1 {vss 2.0} {vdda 2.0} y {z 1.6} {x 1.6}}
+        {vcp vcn z1 d2 cs a s1 vcpl p2 pd p1 cc px o1 y {vss 2.0} {vdda 2.0} {z 1.6} {x 1.6}}
     }
     set risers {{vss 1.6} o1 a z1 d2 vcn vcpl cc s1 cs {vdda 1.6} px p1 pd p2}
     set port_rows {y 2 x 2 z 2 vdda 2 vss 2 vbp 1 vcp 2 vbn 0 vcn 2}
@@ -493,8 +500,10 @@ proc cell_box {cell} {
 # (h), upside down (v) or both (180); returns the port heights and the x of its
 # left and right port ends in top-cell units.
 proc place_block {cell name result x y {orient ""}} {
+    global placed
     lassign $result tracks x_start x_end
     lassign [cell_box $cell] bx1 by1 bx2 by2
+    dict set placed $name [list $cell $x $y $orient $bx1 $by1 $bx2 $by2]
     load ccl3_core
     box values [um $x] [um $y] [um $x] [um $y]
     if {$orient eq ""} { getcell $cell } else { getcell $cell $orient }
@@ -517,7 +526,24 @@ proc place_block {cell name result x y {orient ""}} {
     return [list $ports $left $right [expr {$x + $bx2 - $bx1}] [expr {$y + $by2 - $by1}]]
 }
 
+# A point of a placed block in core coordinates
+proc core_point {name px py} {
+    global placed
+    lassign [dict get $placed $name] cell x y orient bx1 by1 bx2 by2
+    set cx [expr {$orient in {h 180} ? $x + $bx2 - $px : $x + $px - $bx1}]
+    set cy [expr {$orient in {v 180} ? $y + $by2 - $py : $y + $py - $by1}]
+    return [list $cx $cy]
+}
+
+# The pin of a conveyor's port in core coordinates; u1 and u4 face right
+proc port_point {blocks block net} {
+    lassign [dict get $blocks $block] ports left right
+    set xe [expr {$block in {u1 u4} ? $right - 0.3 : $left + 0.3}]
+    return [list $xe [dict get $ports $net]]
+}
+
 proc draw_core {} {
+    global placed res_points out_dir
     set banks [draw_banks]
     set pos [draw_ccii_pos]
     set neg [draw_ccii_neg]
@@ -562,14 +588,14 @@ proc draw_core {} {
         trim0 [expr {$y0 + 1.0}] trim1 [expr {$y0 + 3.0}] trim2 [expr {$y0 + 5.0}] \
         vbp [expr {$y0 + 7.0}] vcp [expr {$y0 + 9.0}] vbn [expr {$y0 + 11.0}] vcn [expr {$y0 + 13.0}] \
         x4 [expr {$y0 + 16.5}] x3 [expr {$y0 + 21.1}] \
-        n1 [expr {$y0 + 27.0}] n2 [expr {$y0 + 32.0}] out [expr {$y0 + 37.0}] \
-        vss [expr {$y0 + 47.0}] vdda [expr {$y0 + 62.0}] \
-        x1 [expr {$y0 + 71.5}] x2 [expr {$y0 + 76.1}]]
+        n2 [expr {$y0 + 27.5}] n1 [expr {$y0 + 33.5}] out [expr {$y0 + 39.5}] \
+        vss [expr {$y0 + 50.0}] vdda [expr {$y0 + 65.0}] \
+        x1 [expr {$y0 + 74.5}] x2 [expr {$y0 + 79.1}]]
     set layer_of {trim0 metal4 trim1 metal4 trim2 metal4 vbp metal4 vcp metal4 vbn metal4 vcn metal4
         x1 metal4 x2 metal4 x3 metal4 x4 metal4 n1 metal6 n2 metal6 out metal6 vss metal6 vdda metal6}
     set wide_of {trim0 0.4 trim1 0.4 trim2 0.4 vbp 0.4 vcp 0.4 vbn 0.4 vcn 0.4
-        x1 3.0 x2 3.0 x3 3.0 x4 3.0 n1 3.0 n2 3.0 out 3.0 vss 12.0 vdda 12.0}
-    set y_upper [expr {$y0 + 80.0}]
+        x1 3.0 x2 3.0 x3 3.0 x4 3.0 n1 4.0 n2 4.0 out 4.0 vss 12.0 vdda 12.0}
+    set y_upper [expr {$y0 + 83.0}]
 
     dict set blocks u1 [place_block ccii_pos u1 $pos [expr {$x_left_edge - [dict get $width ccii_pos]}] $y_upper 180]
     dict set blocks u2 [place_block ccii_neg u2 $neg $x_right_column $y_upper v]
@@ -579,13 +605,12 @@ proc draw_core {} {
     box values [um [expr {$x_res + $rx1}]] [um $y_upper] [um [expr {$x_res + $rx1}]] [um $y_upper]
     getcell ccl3_res v
     identify rres
+    dict set placed rres [list ccl3_res [expr {$x_res + $rx1}] $y_upper v $rx1 $ry1 $rx2 $ry2]
     set res {}
     dict for {net pin} $res_pins {
         lassign $pin px py layer
         dict set res $net [list [expr {$x_res + $px}] [expr {$y_upper + $ry2 - $py}] $layer]
     }
-    lassign [dict get $res vss] xp yp
-    dict set blocks rres [list [dict create vss $yp] $xp [expr {$x_res + $rx2}]]
     load ccl3_core
 
     # RISERS
@@ -594,22 +619,22 @@ proc draw_core {} {
     set L [expr {$x_left_edge + 2.0}]
     set R [expr {$x_right_column - 2.0}]
     set risers [list \
-        x1   [expr {$L + 2.0}]  3.0 {u1 x} \
-        n2   [expr {$L + 6.5}]  3.0 {u1 z u4 y} \
-        n1   [expr {$L + 11.0}] 3.0 {u1 y u4 z} \
-        x4   [expr {$L + 15.5}] 3.0 {u4 x} \
-        vdda [expr {$L + 21.0}] 4.0 {u1 vdda u4 vdda} \
-        vss  [expr {$L + 27.0}] 4.0 {u1 vss u4 vss rres vss} \
+        vdda [expr {$L + 2.6}]  4.4 {u1 vdda u4 vdda} \
+        vss  [expr {$L + 10.0}]  4.4 {u1 vss u4 vss} \
+        x1   [expr {$L + 15.0}] 3.0 {u1 x} \
+        n2   [expr {$L + 19.5}] 3.0 {u1 z u4 y} \
+        x4   [expr {$L + 24.0}] 3.0 {u4 x} \
+        n1   [expr {$L + 28.5}] 3.0 {u1 y u4 z} \
         vbp  [expr {$L + 31.0}] 0.3 {u1 vbp u4 vbp} \
         vcp  [expr {$L + 33.0}] 0.3 {u1 vcp u4 vcp} \
         vbn  [expr {$L + 35.0}] 0.3 {u1 vbn u4 vbn} \
         vcn  [expr {$L + 37.0}] 0.3 {u1 vcn u4 vcn} \
-        x2   [expr {$R - 2.0}]  3.0 {u2 x} \
-        n2   [expr {$R - 6.5}]  3.0 {u2 z u3 y} \
-        out  [expr {$R - 11.0}] 3.0 {u2 y u3 z} \
-        x3   [expr {$R - 15.5}] 3.0 {u3 x} \
-        vdda [expr {$R - 21.0}] 4.0 {u2 vdda u3 vdda} \
-        vss  [expr {$R - 27.0}] 4.0 {u2 vss u3 vss} \
+        vdda [expr {$R - 2.6}]  4.4 {u2 vdda u3 vdda} \
+        vss  [expr {$R - 10.0}]  4.4 {u2 vss u3 vss} \
+        x2   [expr {$R - 15.0}] 3.0 {u2 x} \
+        n2   [expr {$R - 19.5}] 3.0 {u2 z u3 y} \
+        x3   [expr {$R - 24.0}] 3.0 {u3 x} \
+        out  [expr {$R - 28.5}] 3.0 {u2 y u3 z} \
         vbp  [expr {$R - 31.0}] 0.3 {u2 vbp u3 vbp} \
         vcp  [expr {$R - 33.0}] 0.3 {u2 vcp u3 vcp} \
         vbn  [expr {$R - 35.0}] 0.3 {u2 vbn u3 vbn} \
@@ -634,14 +659,16 @@ proc draw_core {} {
             lassign [dict get $blocks $name] block_ports left right
             set y_port [dict get $block_ports $inner]
             lappend ys $y_port
-            set stub_w [expr {$width > 0.3 ? min($width, 1.6) : 0.4}]
+            set stub_w [expr {$width > 0.3 ? ($net in {vdda vss} ? 2.0 : 1.6) : 0.4}]
             if {$xr > $right} {
                 hline metal4 $y_port [expr {$right - 0.2}] [expr {$xr + $width / 2.0}] $stub_w
             } else {
                 hline metal4 $y_port [expr {$xr - $width / 2.0}] [expr {$left + 0.2}] $stub_w
             }
             if {$net in {vdda vss} && $width > 0.3} {
-                via_array $xr $y_port 4 7 [expr {$width - 0.2}] 1.5
+                # Only Metal4 has neighbours at a port, so the cuts above it take a taller area
+                via_array $xr $y_port 4 5 [expr {$width - 0.2}] 3.2
+                via_array $xr $y_port 5 7 [expr {$width - 0.2}] 7.6
             } elseif {$width > 0.3} {
                 via_array $xr $y_port 3 4 [expr {$width - 0.2}] 1.4
             } else {
@@ -656,7 +683,7 @@ proc draw_core {} {
         if {$layer eq "metal7"} {
             via_array $xr $yt 6 7 [expr {$width - 0.2}] 10.0
         } elseif {$track_layer eq "metal6"} {
-            via_array $xr $yt 3 6 [expr {$width - 0.2}] 2.6
+            via_array $xr $yt 3 6 [expr {$width - 0.2}] 3.0
         } elseif {$width > 0.3} {
             via_array $xr $yt 3 4 [expr {$width - 0.2}] 2.6
         } elseif {$net eq "vss"} {
@@ -679,20 +706,26 @@ proc draw_core {} {
         set xb [expr {$name eq "c3" ? $x0 + $bx2 - $bx : $x0 + $bx - $bx1}]
         set yb [expr {$y_block + $y_top - $by1}]
         set yt [dict get $channel $net]
-        vline metal7 $xb $yb [expr {$yt + 1.5}] 3.0
-        via_array $xb $yt 6 7 2.8 2.8
+        # C2's top plate jogs to the bank's axis, so that n2 rises on the axis of symmetry
+        if {$name eq "c2"} {
+            hline metal7 $yb [expr {min($xb, $x_axis) - 2.0}] [expr {max($xb, $x_axis) + 2.0}] 4.0
+            set xb $x_axis
+        }
+        vline metal7 $xb [expr {$yb - 2.0}] [expr {$yt + 2.1}] 4.4
+        via_array $xb $yt 6 7 4.2 4.2
         dict lappend reach $net $xb
+        dict set plates $name [list $xb $yb]
     }
 
     # Resistor block ends straight down to their tracks
     foreach net {n1 x1 x2 x3 x4 out} {
         lassign [dict get $res $net] xp yp
         set yt [dict get $channel $net]
-        vline metal3 $xp [expr {$yt - 1.4}] $yp 1.0
+        vline metal3 $xp [expr {$yt - 1.6}] $yp 2.4
         if {[dict get $layer_of $net] eq "metal6"} {
-            via_array $xp $yt 3 6 0.8 2.6
+            via_array $xp $yt 3 6 2.2 3.0
         } else {
-            via_array $xp $yt 3 4 0.8 2.6
+            via_array $xp $yt 3 4 2.2 2.6
         }
         dict lappend reach $net $xp
     }
@@ -740,11 +773,70 @@ proc draw_core {} {
         via_array $xs $yt 6 7 9.6 10.0
         pin $net metal7 $xs [expr {$y_core_top + 0.5}]
     }
+    # The resistor block's vss track meets the vss strap where the strap passes over it
+    lassign [dict get $res vss] - y_res_vss
+    via_array [expr {$x_axis + 13.5}] $y_res_vss 4 7 0.8 0.8
     foreach net {inp vcm} {
         lassign [dict get $res $net] xp yp
         vline metal7 $xp $yp [expr {$y_core_top + 1.0}] [expr {$net eq "vcm" ? 5.8 : 4.2}]
         pin $net metal7 $xp [expr {$y_core_top + 0.5}]
     }
+    # WIRE PATHS
+    # Read by layout/wires.tcl. Currents: X and Z peaks of the plan (275 uA), each conveyor's supply
+    # current at the fast corner (ccii rows of the CI run of commit 0261f23, rounded up).
+    set lines {}
+    lassign [dict get $res vcm] xv yv
+    set y_pin [expr {$y_core_top + 0.5}]
+    foreach name {sb4 sa1 sa2 sb3 rl} {
+        lassign [core_point rres {*}[dict get $res_points $name bottom]] xe ye
+        lappend lines "path vcm_$name arm 275e-6 topmetal2 $xv $y_pin metal3 $xe $ye"
+    }
+    lassign [dict get $res inp] xi yi
+    lassign [core_point rres {*}[dict get $res_points rs bottom]] xe ye
+    lappend lines "path inp_rs series 300e-6 topmetal2 $xi $y_pin metal3 $xe $ye"
+    # A conveyor's X and Z paths end at its port pins
+    foreach {resistor block} {ra1 u1 ra2 u2 rb3 u3 rb4 u4} {
+        lassign [core_point rres {*}[dict get $res_points $resistor top]] xs ys
+        lassign [port_point $blocks $block x] xe ye
+        lappend lines "path ${resistor}_x series 275e-6 metal3 $xs $ys metal4 $xe $ye"
+    }
+    foreach {rppd rsil} {ra1 sa1 ra2 sa2 rb3 sb3 rb4 sb4} {
+        lassign [core_point rres {*}[dict get $res_points $rppd bottom]] xs ys
+        lassign [core_point rres {*}[dict get $res_points $rsil top]] xe ye
+        lappend lines "path ${rppd}_link series 275e-6 metal3 $xs $ys metal3 $xe $ye"
+    }
+    lassign [core_point rres {*}[dict get $res_points rs top]] xs ys
+    lassign [port_point $blocks u4 z] xz yz
+    lappend lines "path n1_rs_c1 series 300e-6 metal3 $xs $ys topmetal2 [dict get $plates c1]"
+    lappend lines "path n1_u4_c1 series 275e-6 metal4 $xz $yz topmetal2 [dict get $plates c1]"
+    foreach block {u1 u2} {
+        lassign [port_point $blocks $block z] xz yz
+        lappend lines "path n2_${block}_c2 series 275e-6 metal4 $xz $yz topmetal2 [dict get $plates c2]"
+    }
+    lassign [core_point rres {*}[dict get $res_points rl top]] xs ys
+    lassign [port_point $blocks u3 z] xz yz
+    lappend lines "path out_rl_c3 series 300e-6 metal3 $xs $ys topmetal2 [dict get $plates c3]"
+    lappend lines "path out_u3_c3 series 275e-6 metal4 $xz $yz topmetal2 [dict get $plates c3]"
+    foreach net {vdda vss} {
+        set xp [expr {$x_axis + ($net eq "vdda" ? -13.5 : 13.5)}]
+        foreach {block current} {u1 1.0e-3 u2 1.3e-3 u3 1.0e-3 u4 1.3e-3} {
+            lassign [dict get $blocks $block] ports left right
+            set xe [expr {$block in {u1 u4} ? $right - 0.3 : $left + 0.3}]
+            lappend lines "path ${net}_$block rail $current topmetal2 $xp $y_pin metal4 $xe [dict get $ports $net]"
+        }
+    }
+    # Lengths and symmetry are taken over the wiring between the blocks: the channel and the block edges
+    set window [list -2.0 [expr {$y_lower_top - 1.0}] [expr {$x_high + 2.0}] [expr {$y_upper + 1.0}]]
+    lappend lines "length n1 topmetal1 [expr {[lindex [dict get $plates c1] 0] + 5.0}] [dict get $channel n1] $window"
+    lappend lines "length out topmetal1 [expr {[lindex [dict get $plates c3] 0] - 5.0}] [dict get $channel out] $window"
+    set window [list [expr {$x_left_edge - 1.0}] [expr {$y_lower_top - 1.0}] [expr {$x_right_column + 1.0}] [expr {$y_upper + 1.0}]]
+    lappend lines "mirror n2 $x_axis topmetal1 $x_axis [dict get $channel n2] $window"
+    set file [open $out_dir/ccl3_core.paths w]
+    puts $file "# Wire paths of ccl3_core, written by layout/ccl3_core.tcl"
+    foreach line $lines {
+        puts $file [join [lmap word $line {expr {[string is double -strict $word] && [string first . $word] >= 0 ? [format %.3f $word] : $word}}]]
+    }
+    close $file
     return [list $x_axis $channel $res]
 }
 

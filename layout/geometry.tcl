@@ -276,8 +276,21 @@ proc draw_row {items ports tracks x0 y0 {span {}} {reach {}} {labels 1}} {
         if {[dict exists $reach $net]} {
             set lo [expr {min($lo, [dict get $reach $net] - 0.2)}]
         }
+        # A wide track is wide only as far as its last drain, source or resistor end, since beyond it
+        # the track carries no current and would only add capacitance
         set width [dict get $widths $net]
-        hline metal4 $yt [expr {$lo - ($width - 0.4) / 2.0}] [expr {$hi + ($width - 0.4) / 2.0}] $width
+        set hi_wide -1e9
+        foreach drop $drops {
+            if {[lindex $drop 0] eq $net && [lindex $drop 3] in {drain source end}} {
+                set hi_wide [expr {max($hi_wide, [lindex $drop 1] + 0.5)}]
+            }
+        }
+        if {$width > 0.4 && $hi_wide > $lo && $hi_wide < $hi - 1.0} {
+            hline metal4 $yt [expr {$lo - ($width - 0.4) / 2.0}] $hi_wide $width
+            hline metal4 $yt $lo $hi 0.4
+        } else {
+            hline metal4 $yt [expr {$lo - ($width - 0.4) / 2.0}] [expr {$hi + ($width - 0.4) / 2.0}] $width
+        }
     }
     foreach drop $drops {
         lassign $drop net xd yd kind

@@ -1205,6 +1205,25 @@ proc unmatched_pct {ids axis} {
     return [expr {100.0 * $missing / $total}]
 }
 
+# The rectangles whose centres lie in a window given in um; all of them without one
+proc in_window {ids window} {
+    global rect_of dbu
+    if {$window eq {}} {
+        return $ids
+    }
+    lassign $window x_lo y_lo x_hi y_hi
+    set kept {}
+    foreach id $ids {
+        lassign $rect_of($id) x0 y0 x1 y1
+        set xc [expr {($x0 + $x1) / 2.0 * $dbu}]
+        set yc [expr {($y0 + $y1) / 2.0 * $dbu}]
+        if {$xc >= $x_lo && $xc <= $x_hi && $yc >= $y_lo && $yc <= $y_hi} {
+            lappend kept $id
+        }
+    }
+    return $kept
+}
+
 # PATHS FILE
 proc read_paths {path} {
     global metal_names groups
@@ -1223,12 +1242,27 @@ proc read_paths {path} {
         }
         set words [regexp -all -inline {\S+} $line]
         set kind [lindex $words 0]
-        set counts {path 10 length 5 mirror 6}
+        # length and mirror records may end with a window X_LO Y_LO X_HI Y_HI
+        set counts {path {10} length {5 9} mirror {6 10}}
         if {![dict exists $counts $kind]} {
             fail "$where: unknown record '$kind'"
         }
-        if {[llength $words] != [dict get $counts $kind]} {
-            fail "$where: a $kind record has [dict get $counts $kind] words, not [llength $words]"
+        if {[llength $words] ni [dict get $counts $kind]} {
+            fail "$where: a $kind record has [join [dict get $counts $kind] { or }] words, not [llength $words]"
+        }
+        set window {}
+        if {$kind ne "path" && [llength $words] == [lindex [dict get $counts $kind] 1]} {
+            set window [lrange $words end-3 end]
+            set words [lrange $words 0 end-4]
+            foreach value $window {
+                if {![string is double -strict $value]} {
+                    fail "$where: '$value' is not a window coordinate in um"
+                }
+            }
+            lassign $window x_lo y_lo x_hi y_hi
+            if {$x_lo >= $x_hi || $y_lo >= $y_hi} {
+                fail "$where: the window $window is empty"
+            }
         }
         set name [lindex $words 1]
         if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
@@ -1270,8 +1304,8 @@ proc read_paths {path} {
         }
         switch -- $kind {
             path { lappend records [list path $name $group $current [lrange $points 0 2] [lrange $points 3 5]] }
-            length { lappend records [list length $name $points] }
-            mirror { lappend records [list mirror $name $axis $points] }
+            length { lappend records [list length $name $points $window] }
+            mirror { lappend records [list mirror $name $axis $points $window] }
         }
     }
     if {![llength $records]} {
@@ -1318,17 +1352,17 @@ foreach record $records {
             puts "# $name: $note"
         }
         length {
-            lassign $record - name point
+            lassign $record - name point window
             set length 0.0
-            foreach id [net_rects {*}$point "$name point"] {
+            foreach id [in_window [net_rects {*}$point "$name point"] $window] {
                 set length [expr {$length + [long_side $rect_of($id)] * $dbu}]
             }
             lappend lengths $name $length
             puts [format "%s_um = %.3f" $name $length]
         }
         mirror {
-            lassign $record - name axis point
-            set ids [net_rects {*}$point "$name point"]
+            lassign $record - name axis point window
+            set ids [in_window [net_rects {*}$point "$name point"] $window]
             set unmatched [unmatched_pct $ids [expr {round($axis / $dbu)}]]
             lappend mirrors $name $unmatched
             puts [format "%s_unmatched_pct = %.3f" $name $unmatched]
