@@ -252,7 +252,16 @@ test wire-mirror "the pair is its own mirror image about x = 50 um, and 24 of it
     wire_figures [wire_case wire_pair.txt] [wire_case wire_pair.paths] {centred_unmatched_pct shifted_unmatched_pct mirror_unmatched_pct}
 } -cleanup wire_cleanup -result {0.000 10.714 10.714}
 
+test wire-window "a window keeps the rectangles whose centres lie in it: the left bar's 10 um drop out, and the right bar then has no image" -body {
+    wire_figures [wire_case wire_pair.txt] [wire_case wire_window.paths] {whole_um windowed_um halved_unmatched_pct}
+} -cleanup wire_cleanup -result {224.000 214.000 4.673}
+
 # BAD INPUT
+test wire-window-empty "a window whose right edge lies left of its left edge fails" -body {
+    set paths [wire_scratch window.paths "length turned metal2 50 4 49 -10 40 10\n"]
+    wire_refused "wires: *line 1: the window 49 -10 40 10 is empty" [wire_case wire_pair.txt] $paths
+} -cleanup wire_cleanup -result {2 1 1}
+
 test wire-missing-layout "a missing layout fails" -body {
     wire_refused "wires: cannot read *nothing.gds" [wire_case nothing.gds] [wire_case wire_strap.paths]
 } -cleanup wire_cleanup -result {2 1 1}

@@ -84,16 +84,15 @@ each path in a paths file, and prints each path's resistance with the kit's typi
 via resistances (libs.tech/magic/ihp-sg13g2-extract.tech). It also prints the highest ratio of the path's
 peak current to the kit's current-density rule at 105 C (libs.doc/doc/SG13G2_os_process_spec.pdf,
 Section 2.15) over every strap and via array on the path, the drawn lengths of n1 and out, and the part of
-n2 that has no mirror image about the C2 bank's axis. The bench reads the core's paths file,
-build/layout/ccl3_core.paths, beside the GDS. The present core has no paths file of its own yet, so the wire
-rows stand on signoff/pending with the figures of one typed for it. Each record is one line, with
-coordinates in um in the top cell:
+n2 that has no mirror image about the C2 bank's axis. layout/ccl3_core.tcl writes the paths file,
+build/layout/ccl3_core.paths, beside the GDS, from the coordinates that it types. Each record is one line,
+with coordinates in um in the top cell:
 
 | record | meaning |
 |---|---|
 | `path NAME GROUP CURRENT_A LAYER X Y LAYER X Y` | series path with its peak current; GROUP is arm (star point first), series or rail |
-| `length NAME LAYER X Y` | drawn length of the net at the point, Metal2 and above; the first two are compared |
-| `mirror NAME AXIS_X LAYER X Y` | part of that length without an image about x = AXIS_X |
+| `length NAME LAYER X Y [X_LO Y_LO X_HI Y_HI]` | drawn length of the net at the point, Metal2 and above, in the window if one is given; the first two are compared |
+| `mirror NAME AXIS_X LAYER X Y [X_LO Y_LO X_HI Y_HI]` | part of that length without an image about x = AXIS_X |
 
 ![ccl3_core layout](doc/ccl3_core_layout.png)
 
