@@ -731,8 +731,8 @@ proc draw_core {} {
     }
 
     # CHANNEL TRACKS AND PINS
-    # A track is wide between its outermost risers; the test taps of the X nodes and n2 run on to the
-    # core's left edge at the least width, n1 and out to the nearer edge at full width.
+    # A track is wide between its outermost risers. n1 and out run on to the nearer edge at full width;
+    # the X nodes and n2 leave through the gaps to the top edge for the test mux.
     dict for {net yt} $channel {
         set xs [dict get $reach $net]
         set lo [tcl::mathfunc::min {*}$xs]
@@ -753,9 +753,8 @@ proc draw_core {} {
                 hline $layer $yt -1.0 $lo $width
                 pin n1 $layer -0.5 $yt
             }
-            default {
-                set tap [expr {$layer eq "metal6" ? 1.64 : 0.4}]
-                hline $layer $yt -1.0 $lo $tap
+            trim0 - trim1 - trim2 - vbp - vcp - vbn - vcn {
+                hline $layer $yt -1.0 $lo $width
                 pin $net $layer -0.5 $yt
             }
         }
@@ -773,6 +772,21 @@ proc draw_core {} {
         via_array $xs $yt 6 7 9.6 10.0
         pin $net metal7 $xs [expr {$y_core_top + 0.5}]
     }
+    # Test taps: the least Metal3 from the top of each riser to the top edge, so that the off test gates
+    # and their wire load the X nodes and n2 as little as they can
+    foreach {net xr} [list x1 [expr {$L + 15.0}] n2 [expr {$L + 19.5}] x4 [expr {$L + 24.0}] \
+            x2 [expr {$R - 15.0}] x3 [expr {$R - 24.0}]] {
+        set y_start [dict get $channel $net]
+        foreach {riser_net x_riser width ports} $risers {
+            if {$riser_net ne $net || abs($x_riser - $xr) > 0.01} { continue }
+            foreach {name inner} $ports {
+                set y_start [expr {max($y_start, [dict get [lindex [dict get $blocks $name] 0] $inner])}]
+            }
+        }
+        vline metal3 $xr $y_start [expr {$y_core_top + 1.0}] 0.3
+        pin $net metal3 $xr [expr {$y_core_top + 0.5}]
+    }
+
     # The resistor block's vss track meets the vss strap where the strap passes over it
     lassign [dict get $res vss] - y_res_vss
     via_array [expr {$x_axis + 13.5}] $y_res_vss 4 7 0.8 0.8
