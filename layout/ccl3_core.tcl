@@ -474,9 +474,9 @@ proc draw_banks {} {
         {M2 n 128 0.45 16 4 bot2 trim2 vss vss}
     }
     set result {}
-    dict set result cap_bank1 [draw_bank cap_bank1 $unit {32.95 32.95} $corners $small_switches {M0 M1 M2.1 M2.2} 4.25]
-    dict set result cap_bank2 [draw_bank cap_bank2 $unit {46.905 46.905} $middle $large_switches {M0 M1.1 M1.2 M2.1 M2.2 M2.3 M2.4} 80.75]
-    dict set result cap_bank3 [draw_bank cap_bank3 $unit {20.795 20.795} $corners $small_switches {M0 M1 M2.1 M2.2} 4.25]
+    dict set result cap_bank1 [draw_bank cap_bank1 $unit {32.01 32.01} $corners $small_switches {M0 M1 M2.1 M2.2} 4.25]
+    dict set result cap_bank2 [draw_bank cap_bank2 $unit {46.055 46.055} $middle $large_switches {M0 M1.1 M1.2 M2.1 M2.2 M2.3 M2.4} 80.75]
+    dict set result cap_bank3 [draw_bank cap_bank3 $unit {19.35 19.35} $corners $small_switches {M0 M1 M2.1 M2.2} 4.25]
     return $result
 }
 
