@@ -8,7 +8,7 @@ FLOW_RESULTS := build/flow/results/ihp-sg13g2/tm_seq/base
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic layout picture sim test clean rules between crossings curves plots records flow
+.PHONY: all netlists logic layout picture sim test clean rules between crossings curves plots records flow top area
 .DELETE_ON_ERROR:
 
 all: netlists logic layout sim
@@ -54,10 +54,31 @@ build/layout/%.gds: layout/%.tcl layout/geometry.tcl layout/extblock.py
 	$(PYTHON_EXE) layout/extblock.py $@
 	@test -s $@
 
-picture: doc/ccl3_core_layout.png
+# TOP
+# The top reads the blocks' GDS and tm_seq's routed GDS; its DRC and LVS run outside CI and report to doc/top.md
+TOP_BLOCKS := $(LAYOUTS) $(FLOW_RESULTS)/6_final.gds $(wildcard build/layout/test_mux.gds)
+
+top: netlists logic build/layout/ccl_lpf3.gds
+	tclsh layout/top.tcl doc/top.md
+
+build/layout/ccl_lpf3.gds: layout/ccl_lpf3.tcl layout/geometry.tcl $(TOP_BLOCKS)
+	@mkdir -p build/layout
+	rm -f $@ build/layout/ccl_lpf3.paths
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ccl_lpf3.tcl < /dev/null > build/layout/ccl_lpf3.log 2>&1
+	@test -s $@ && test -s build/layout/ccl_lpf3.paths || { tail -5 build/layout/ccl_lpf3.log; exit 1; }
+
+$(FLOW_RESULTS)/6_final.gds: $(FLOW_RESULTS)/6_final.odb
+
+area: build/layout/ccl_lpf3.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/area.tcl < /dev/null | grep '^|'
+
+picture: doc/ccl3_core_layout.png doc/ccl_lpf3_layout.png
 
 doc/ccl3_core_layout.png: build/layout/ccl3_core.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
+
+doc/ccl_lpf3_layout.png: build/layout/ccl_lpf3.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@ 800
 
 # TYPICAL-CORNER SIMULATION
 # The benches simulate the extracted core, so the layout comes first

@@ -1,6 +1,13 @@
 ccl3_core flat loss and corner: AC through the drawn core with its bias generator
 .include fixture.spice
 
+* BIAS GENERATOR
+* bias_gen has a configuration of its own, so the core's bench takes its schematic. xschem writes
+* the leaf as a top level with its .subckt line commented out, so the deck wraps it.
+.subckt bias_gen ibias vdda vss vbp vcp vbn vcn
+.include ../build/netlist/bias_gen.spice
+.ends bias_gen
+
 * Production trim code of the run's corner
 .include ../spice/trim_table.spice
 

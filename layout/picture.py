@@ -1,10 +1,11 @@
-# Generates doc/ccl3_core_layout.png from the drawn ccl3_core GDS
+# Generates a PNG of a drawn GDS (doc/ccl3_core_layout.png, doc/ccl_lpf3_layout.png), optionally a width in pixels
 import sys
 
 import klayout.db as db
 import klayout.lay as lay
 
 gds, png = sys.argv[1], sys.argv[2]
+width = int(sys.argv[3]) if len(sys.argv) > 3 else 1200
 
 # LAYERS SHOWN
 layers = [
@@ -41,8 +42,7 @@ for layer, datatype, colour, name in layers:
 view.zoom_fit()
 
 # IMAGE
-# 1200 px wide at the layout's aspect
+# At the layout's aspect
 box = view.active_cellview().cell.dbbox()
-width = 1200
 height = max(200, int(width * box.height() / box.width()))
 view.save_image_with_options(png, width, height, 1, 1, 0, db.DBox(), False)
