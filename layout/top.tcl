@@ -138,6 +138,26 @@ if {$extracted} {
     set lvs_result "not run: the extraction failed (build/top/extract.log)"
 }
 
+# Until test_mux is drawn, the rest of the top is also compared with xmux left out of the schematic
+set partial_result ""
+if {$extracted && ![file exists build/layout/test_mux.gds]} {
+    set partial_netlist $work/ccl_lpf3.schematic.nomux.spice
+    set partial_report $work/lvs.nomux.report
+    write_file $partial_netlist [regsub -all -line {^xmux .*$} [read_file $schematic_netlist] ""]
+    lassign [run $work/lvs.nomux.log netgen -batch lvs "$layout_netlist ccl_lpf3" "$partial_netlist ccl_lpf3" \
+        $netgen_setup $partial_report] - partial_time
+    set text [expr {[file exists $partial_report] ? [read_file $partial_report] : ""}]
+    set missing [regexp -all -line {^\(no matching pin\)\s+\|(test_x|test_y)\s*$} $text]
+    if {[regexp {Netlists match uniquely} $text] && ![regexp {Property errors were found} $text]} {
+        set partial_result "the netlists match uniquely"
+        if {[regexp {with port errors} $text]} {
+            append partial_result ", with port errors on $missing of the two test pins that only test_mux would connect"
+        }
+    } else {
+        set partial_result "they do not match ($partial_report)"
+    }
+}
+
 # Device counts on both sides
 proc count_devices {path} {
     set counts {}
@@ -159,7 +179,7 @@ set drawn_blocks [list ccl3_core bias_gen tm_seq]
 if {[file exists build/layout/test_mux.gds]} { lappend drawn_blocks test_mux }
 set total [expr {$drc_time + $extract_time + $lvs_time}]
 set commit [string trim [exec git rev-parse --short HEAD]]
-set dirty [expr {[string trim [exec git status --porcelain]] eq "" ? "" : " with local changes"}]
+set dirty [expr {[string trim [exec git status --porcelain -- layout spice xschem rtl flow Makefile]] eq "" ? "" : " with local changes"}]
 set lines {}
 lappend lines "# ccl_lpf3 top: DRC and LVS" ""
 lappend lines "`make top` drew build/layout/ccl_lpf3.gds with layout/ccl_lpf3.tcl and checked it on commit $commit$dirty." \
@@ -176,7 +196,8 @@ lappend lines "| LVS, netgen against spice/ccl_lpf3.spice | $lvs_result | [forma
 lappend lines "" "The three steps took [format %.0f $total] s in all." ""
 if {"test_mux" ni $drawn_blocks} {
     lappend lines "test_mux is not drawn yet (no build/layout/test_mux.gds), so the schematic's xmux, its" \
-        "test_x and test_y pins and the sel lines have no drawn counterpart, and LVS cannot match." ""
+        "test_x and test_y pins and the sel lines have no drawn counterpart, and LVS cannot match." \
+        "With xmux left out of the schematic (build/top/ccl_lpf3.schematic.nomux.spice), $partial_result." ""
 }
 if {[dict size $drc_rules] > 0} {
     lappend lines "DRC errors by rule:" "" "| rule | errors |" "|---|---|"
