@@ -150,8 +150,10 @@ if {$extracted && ![file exists build/layout/test_mux.gds]} {
     set missing [regexp -all -line {^\(no matching pin\)\s+\|(test_x|test_y)\s*$} $text]
     if {[regexp {Netlists match uniquely} $text] && ![regexp {Property errors were found} $text]} {
         set partial_result "the netlists match uniquely"
-        if {[regexp {with port errors} $text]} {
-            append partial_result ", with port errors on $missing of the two test pins that only test_mux would connect"
+        if {[regexp {with port errors} $text] && $missing == 2} {
+            append partial_result ", with port errors only on test_x and test_y, which test_mux alone connects"
+        } elseif {[regexp {with port errors} $text]} {
+            append partial_result ", with port errors ($partial_report)"
         }
     } else {
         set partial_result "they do not match ($partial_report)"

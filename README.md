@@ -80,9 +80,12 @@ bank unit and base sizes in draw_banks.
 
 ![ccl3_core layout](doc/ccl3_core_layout.png)
 
-signoff/ccl3_core.toml checks both blocks (DRC, LVS, capacitance extraction, the flat loss through the
-extracted core, and the planted C2 fault). Every bench of signoff/lpf3.toml simulates both blocks from
-their extracted layouts. The figures below are from commit c7e4ffe.
+signoff/ccl3_core.toml checks the core (DRC, LVS, capacitance extraction, the flat loss through the
+extracted core, and the planted C2 fault), and signoff/bias_gen.toml checks bias_gen on its own (DRC, LVS,
+extraction, and its analog supply current on the 50 uA reference against 0.4 mA, row bias_idd, which
+`signoff run signoff/bias_gen.toml` on commit b49635e put at 0.299 to 0.310 mA over the three corners).
+The core's bench takes the schematic bias_gen. Every bench of signoff/lpf3.toml simulates both blocks from their
+extracted layouts. The figures below are from commit c7e4ffe.
 
 | figure | value |
 |---|---|
@@ -97,6 +100,50 @@ about half of each ladder node's wiring inside the conveyors and the bank top pl
 channel and its risers. Leaving one trim1 unit out of the drawn C2 bank
 (tests/faults/ccl3_core_c2_unit_missing.patch) fails LVS, since xc2/XC3 then holds 466.5 instead of 622
 um2 of MIM.
+
+### The top
+
+layout/ccl_lpf3.tcl assembles the IP. It reads the blocks' GDS into Magic as read-only cells (the core,
+bias_gen, and tm_seq's routed GDS from the stock flow), places each at a typed position, takes every
+port's position from the block's label, and draws the IP's pins and the straps between them. Each strap's
+layer, width and track are typed in the script. The core sits above the small blocks. inp and vcm leave
+its left side for the IP's left edge, and its right side faces a 45 um gap that carries the trim, bias and
+out risers on Metal3 and both analog rails. The rails leave the core's TopMetal1 straps at their pins for
+the IP's right edge, and TopMetal2 risers in the gap take them down to bias_gen and tm_seq. bias_gen is
+mirrored below the core's right end so that its pins face the gap. tm_seq sits at the lower left, with
+rst_n, tm_en, tm_step and vddd on the bottom edge.
+
+tm_seq is placed in the drawn top rather than left as pins. Magic extracts the kit's stdcells from the
+routed GDS, and netgen matches them against build/logic/tm_seq.spice with the kit's stdcell SPICE, so the
+top's LVS covers the sequencer and the sel lines. test_mux has its place typed below the core (x from 140
+um), and its straps follow once its ports are drawn. Until then the top's LVS cannot match (doc/top.md).
+
+| strap | metal, width | resistance, typical | rule |
+|---|---|---|---|
+| vcm, IP pin to the core's pin | Metal4, 6 um, 14 um long | 0.21 Ohm | 1 Ohm |
+| inp, IP pin to the core's pin | Metal4, 1.2 um, 14 um long | 1.04 Ohm | a few Ohm |
+| vdda and vss, IP pin to the core's pin | TopMetal1, 8 um, 45 um long | 0.10 Ohm each | 0.5 Ohm |
+| vdda, IP pin to bias_gen | TopMetal1, TopMetal2 riser 6 um, 42 Via4 | 1.8 Ohm | |
+| vss, IP pin to bias_gen | TopMetal1, TopMetal2 riser 6 um, 42 Via4 | 2.3 Ohm | |
+| vss, IP pin to tm_seq | TopMetal2 riser, TopMetal1 return 6 um, 1.1 mm | 5.0 Ohm | |
+| vddd, IP pin to tm_seq | TopMetal2, 4 um | 0.05 Ohm | |
+
+The figures are sheet and cut counts from the drawn geometry (Metal4 88, TopMetal1 18, TopMetal2 11
+mOhm/sq, Via4 9, TopVia1 2.2, TopVia2 1.1 Ohm a cut), along each strap's centre line. bias_gen draws 0.31
+mA at most, so its rails drop under 1 mV. Every strap stays within the kit's current density at 105 C: the
+6 mA of vdda is 0.75 mA/um on TopMetal1 against 15, and vcm's 1.4 mA peak is 0.23 mA/um on Metal4 against 2.
+
+The script also writes build/layout/ccl_lpf3.paths for the wire script, one strap piece or via array a
+line, as `path NAME GROUP CURRENT_A LAYER X Y LAYER X Y` in um of the top cell. GROUP is arm (vcm, from the
+IP pin), series (inp) or rail (vdda_core, vss_core, vdda_bias, vss_bias, vss_seq, vddd_seq, from the IP
+pin to the block's supply pin). A record whose two layers differ is a via array at one point.
+
+`make top` builds build/layout/ccl_lpf3.gds, runs the kit's KLayout DRC on one thread (density left out,
+as for the blocks), extracts the top in Magic and compares it with netgen against spice/ccl_lpf3.spice,
+the leaves, the routed tm_seq and the kit's stdcells, and writes the result to doc/top.md. It takes under
+2 minutes, but it stays outside CI until its LVS matches.
+
+![ccl_lpf3 layout](doc/ccl_lpf3_layout.png)
 
 ## Model and test-mode logic
 
@@ -150,6 +197,8 @@ make records  # model bench at the three corners, fitted parameters and model re
 make curves   # trim table, magnitude and corner against temperature of the extracted core, into doc/data
 make plots    # the datasheet's plots from doc/data (gnuplot)
 make between  # trim search at 35 process points between the corners, each at three rsil sheet values, into doc/between.md
+make top      # the assembled IP, its DRC and LVS, into doc/top.md
+make area     # sizes of the drawn blocks and of the IP from the top's GDS
 ```
 
 CI builds the netlists, the logic and the layout and then runs `make test`. It leaves out the typical

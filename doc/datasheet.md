@@ -165,13 +165,16 @@ the ideal 2/(2 pi 60 MHz) = 5.3 ns.
 
 | block | size | area |
 |---|---|---|
-| ccl3_core, drawn | 1141.5 x 332.6 um | 0.380 mm2 |
-| bias_gen, drawn | 277.4 x 42.4 um | 0.012 mm2 |
-| tm_seq, placed and routed | 59.5 x 56.7 um core in a 95 x 95 um block | 357 um2 of cells in 3375 um2 of core |
+| ccl3_core, drawn | 1141.5 x 332.3 um | 0.3794 mm2 |
+| bias_gen, drawn | 277.4 x 42.4 um | 0.0118 mm2 |
+| tm_seq, placed and routed | 95.0 x 89.7 um | 0.0085 mm2 |
+| test_mux | not drawn yet | |
+| ccl_lpf3, the whole IP | 1200.0 x 476.3 um | 0.5716 mm2 |
 
-The sizes of ccl3_core and bias_gen are the bounding boxes of build/layout/*.gds from `make layout` on
-commit c7e4ffe, the last that changed the layout. tm_seq's figures are from `make logic` on commit
-e6e3388, the last that changed the flow's inputs.
+The sizes are the bounding boxes of the cells in build/layout/ccl_lpf3.gds, which holds every drawn block,
+as `make area` (layout/area.tcl in Magic) prints them on commit b49635e. Inside its block, tm_seq has
+357 um2 of cells in a 59.5 x 56.7 um core (`make logic` on commit e6e3388, the last that changed the flow's
+inputs).
 
 ## Current and noise
 
