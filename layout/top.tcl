@@ -3,6 +3,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
+source layout/toplib.tcl
 set report [expr {$argc > 0 ? [lindex $argv 0] : "doc/top.md"}]
 set work build/top
 set gds build/layout/ccl_lpf3.gds
@@ -39,6 +40,14 @@ proc run {log args} {
 foreach path [list $gds build/logic/tm_seq.spice $stdcells $netgen_setup $drc_script] {
     if {![file exists $path]} { puts stderr "top: $path is missing"; exit 2 }
 }
+# The leaves are read before anything is run, so a bad one stops the run with build/top untouched
+set leaves {}
+foreach leaf {ccii_pos ccii_neg bias_gen cap_bank1 cap_bank2 cap_bank3 tgate lvl_shift} {
+    set path build/netlist/$leaf.spice
+    if {![file exists $path]} { puts stderr "top: $path is missing"; exit 2 }
+    if {[catch {top_leaf_subckt [read_file $path]} text]} { puts stderr "top: $path: $text"; exit 2 }
+    append leaves $text "\n"
+}
 file delete -force $work
 file mkdir $work
 
@@ -49,13 +58,12 @@ set drc_command [list $python $drc_script --path=$gds --topcell=ccl_lpf3 --run_d
 lassign [run $work/drc.log {*}$drc_command] drc_code drc_time
 set databases [glob -nocomplain $work/drc/*.lyrdb]
 set drc_rules {}
-if {$drc_code != 0 || [llength $databases] != 1} {
-    set drc_errors "not run"
-} else {
-    set text [read_file [lindex $databases 0]]
-    set drc_errors [regexp -all {<item>} $text]
-    foreach {- rule} [regexp -all -inline {<item>\s*<tags/>\s*<category>'?([^<']+)'?</category>} $text] {
-        dict incr drc_rules $rule
+set drc_errors "not run"
+if {$drc_code == 0 && [llength $databases] == 1} {
+    if {[catch {top_drc_count [read_file [lindex $databases 0]]} counted]} {
+        set drc_errors "unreadable report ($counted)"
+    } else {
+        lassign $counted drc_errors drc_rules
     }
 }
 
@@ -66,24 +74,11 @@ set layout_netlist $work/ccl_lpf3.layout.spice
 set extracted [expr {$extract_code == 0 && [file exists $layout_netlist]}]
 
 # Shorted dummies leave the layout's netlist, since the schematic does not draw them
+set dropped 0
 if {$extracted} {
-    set joined [regsub -all {\n\+} [read_file $layout_netlist] " "]
-    set kept {}
-    set dropped 0
-    foreach line [split $joined "\n"] {
-        set words [regexp -all -inline {\S+} $line]
-        set device [lsearch -inline -regexp $words {^(sg13_\w+|rppd|rsil|cap_cmim)$}]
-        if {[string match {X*} $line] && $device ne ""} {
-            set nets [lrange $words 1 [expr {[lsearch -exact $words $device] - 1}]]
-            if {[llength [lsort -unique $nets]] == 1} {
-                incr dropped
-                continue
-            }
-        }
-        lappend kept $line
-    }
+    lassign [top_drop_shorted [read_file $layout_netlist]] kept dropped
     set layout_netlist $work/ccl_lpf3.layout.kept.spice
-    write_file $layout_netlist [join $kept "\n"]
+    write_file $layout_netlist $kept
 }
 
 # SCHEMATIC
@@ -98,17 +93,7 @@ foreach path {spice/ccl_lpf3.spice spice/ccl3_core.spice spice/test_mux.spice} {
         append parts $line "\n"
     }
 }
-foreach leaf {ccii_pos ccii_neg bias_gen cap_bank1 cap_bank2 cap_bank3 tgate lvl_shift} {
-    set path build/netlist/$leaf.spice
-    if {![file exists $path]} { puts stderr "top: $path is missing"; exit 2 }
-    foreach line [split [read_file $path] "\n"] {
-        if {[regexp {^\*\*\.(subckt|ends)(.*)$} $line - word rest]} {
-            append parts ".$word$rest\n"
-        } elseif {![regexp -nocase {^\s*\.end\s*$} $line]} {
-            append parts $line "\n"
-        }
-    }
-}
+append parts $leaves
 append parts [read_file build/logic/tm_seq.spice] "\n"
 foreach line [split [read_file $stdcells] "\n"] {
     if {![regexp -nocase {^\s*\.end\s*$} $line]} { append parts $line "\n" }
@@ -125,14 +110,7 @@ if {$extracted} {
     if {![file exists $lvs_report]} {
         set lvs_result "netgen wrote no report"
     } else {
-        set text [read_file $lvs_report]
-        if {[regexp {Final result: Circuits match uniquely\.} $text] && ![regexp {Property errors were found} $text]} {
-            set lvs_result "match"
-        } elseif {[regexp {Final result: ([^\n]+)} $text - final]} {
-            set lvs_result "mismatch ([string trim $final])"
-        } else {
-            set lvs_result "mismatch"
-        }
+        set lvs_result [top_lvs_verdict [read_file $lvs_report]]
     }
 } else {
     set lvs_result "not run: the extraction failed (build/top/extract.log)"
