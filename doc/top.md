@@ -1,20 +1,20 @@
 # ccl_lpf3 top: DRC and LVS
 
-`make top` drew build/layout/ccl_lpf3.gds with layout/ccl_lpf3.tcl and checked it on commit a9c888a.
+`make top` drew build/layout/ccl_lpf3.gds with layout/ccl_lpf3.tcl and checked it on commit a10adcb.
 The drawn top holds ccl3_core, bias_gen, tm_seq.
 This file is written by layout/top.tcl and is replaced by every run.
 
 | check | result | time |
 |---|---|---|
-| DRC, kit KLayout deck | 0 errors | 88 s |
-| extraction, Magic | done | 22 s |
+| DRC, kit KLayout deck | 0 errors | 70 s |
+| extraction, Magic | done | 19 s |
 | LVS, netgen against spice/ccl_lpf3.spice | mismatch (Top level cell failed pin matching.) | 0 s |
 
-The three steps took 110 s in all.
+The three steps took 89 s in all.
 
 test_mux is not drawn yet (no build/layout/test_mux.gds), so the schematic's xmux, its
 test_x and test_y pins and the sel lines have no drawn counterpart, and LVS cannot match.
-With xmux left out of the schematic (build/top/ccl_lpf3.schematic.nomux.spice), the netlists match uniquely, with port errors on 2 of the two test pins that only test_mux would connect.
+With xmux left out of the schematic (build/top/ccl_lpf3.schematic.nomux.spice), the netlists match uniquely, with port errors only on test_x and test_y, which test_mux alone connects.
 
 Devices extracted from the drawn top, with 126 shorted dummies left out before LVS:
 
