@@ -111,7 +111,7 @@ proc via_array {lo hi x1 y1 x2 y2} {
 }
 
 # WIRE RECORDS
-# One line per strap piece or via array for the wire script: name, group, peak current, both ends
+# One line per path for the wire script: name, group, peak current, the IP pin's end, the block pin's end
 set records {}
 set layer_names {1 metal1 2 metal2 3 metal3 4 metal4 5 metal5 6 topmetal1 7 topmetal2}
 proc record {name group current m1 x1 y1 m2 x2 y2} {
@@ -159,12 +159,12 @@ foreach net {inp vcm} {
 }
 lassign [pin_of core vcm] px py
 rect metal4 0 [expr {$py - 0.2}] [expr {$px + 0.15}] [expr {$py + 5.8}]
-record vcm arm 1.4e-3 4 0 [expr {$py + 2.8}] 4 $px $py
+record vcm arm 1.4e-3 4 0.15 [expr {$py + 2.8}] 4 $px $py
 edge_pin vcm metal4 0.15 [expr {$py + 2.8}]
 
 lassign [pin_of core inp] px py
 rect metal4 0 [expr {$py - 1.0}] [expr {$px + 0.15}] [expr {$py + 0.2}]
-record inp series 3e-4 4 0 [expr {$py - 0.4}] 4 $px $py
+record inp series 3e-4 4 0.15 [expr {$py - 0.4}] 4 $px $py
 edge_pin inp metal4 0.15 [expr {$py - 0.4}]
 
 # SIGNAL STRAPS, RIGHT GAP
@@ -224,13 +224,13 @@ foreach net {vdda vss} {
     set rx [expr {($rx1 + $rx2) / 2.0}]
     rect metal6 [expr {$px - 4.0}] [expr {$py - $h}] $width [expr {$py + $h}]
     edge_pin $net metal6 [expr {$width - 0.15}] $py
-    record ${net}_core rail [dict get $rail_current $net] 6 $width $py 6 $px $py
+    record ${net}_core rail [dict get $rail_current $net] 6 [expr {$width - 0.15}] $py 6 $px $py
     via_array 6 7 $rx1 [expr {$py - $h}] $rx2 [expr {$py + $h}]
     dict set rail_top $net $py
 }
 
 # Rail risers, down to the lowest block that each one feeds
-set riser_low {vdda 34.0 vss 2.0}
+set riser_low {vdda 34.0 vss 1.0}
 foreach net {vdda vss} {
     lassign [dict get $rail_riser $net] rx1 rx2
     vline metal7 [expr {($rx1 + $rx2) / 2.0}] [dict get $riser_low $net] \
@@ -243,7 +243,7 @@ foreach net {vdda vss} {
 # net: Metal4 tap end, stack x span, stack y span, jog metal and y
 set bias_taps {
     vdda 1162.0 {1156.0 1162.0} {34.0 40.0} 7 37.0
-    vss  1169.0 {1163.0 1169.0} {62.0 68.0} 6 65.0
+    vss  1162.0 {1156.0 1162.0} {62.0 68.0} 6 65.0
 }
 foreach {net tap_end stack_x stack_y jog_metal jog_y} $bias_taps {
     lassign [pin_of bias $net] bx by
@@ -259,17 +259,7 @@ foreach {net tap_end stack_x stack_y jog_metal jog_y} $bias_taps {
     hline metal$jog_metal $jog_y $sx1 $rx2 [expr {$sy2 - $sy1}]
     if {$jog_metal == 6} { via_array 6 7 $rx1 $sy1 $rx2 $sy2 }
 
-    set name ${net}_bias
-    set y_top [dict get $rail_top $net]
-    record $name rail 4e-4 6 $width $y_top 6 $rx $y_top
-    record $name rail 4e-4 6 $rx $y_top 7 $rx $y_top
-    record $name rail 4e-4 7 $rx $y_top 7 $rx $jog_y
-    if {$jog_metal == 6} { record $name rail 4e-4 7 $rx $jog_y 6 $rx $jog_y }
-    record $name rail 4e-4 $jog_metal $rx $jog_y $jog_metal $sx $jog_y
-    record $name rail 4e-4 $jog_metal $sx $jog_y 5 $sx $jog_y
-    record $name rail 4e-4 5 $sx $jog_y 5 $sx $by
-    record $name rail 4e-4 5 $sx $by 4 $sx $by
-    record $name rail 4e-4 4 $sx $by 4 $bx $by
+    record ${net}_bias rail 4e-4 6 [expr {$width - 0.15}] [dict get $rail_top $net] 4 $bx $by
 }
 
 # TEST-MODE LOGIC
@@ -278,25 +268,20 @@ foreach {net tap_end stack_x stack_y jog_metal jog_y} $bias_taps {
 lassign [pin_of seq VDD metal7] sx sy
 vline metal7 $sx 0.0 [expr {$sy + 2.0}] 4.0
 edge_pin vddd metal7 $sx 0.15
-record vddd_seq rail 1e-3 7 $sx 0.0 7 $sx $sy
+record vddd_seq rail 1e-3 7 $sx 0.15 7 $sx $sy
 
 lassign [pin_of seq VSS metal7] qx qy
 set x_return [expr {$qx + 12.0}]
-set y_return 5.0
+set y_return 6.0
+set return_width 10.0
 lassign [dict get $rail_riser vss] rx1 rx2
 set vss_x [expr {($rx1 + $rx2) / 2.0}]
-hline metal6 $y_return [expr {$x_return - 3.0}] $rx2 6.0
-via_array 6 7 $rx1 [expr {$y_return - 3.0}] $rx2 [expr {$y_return + 3.0}]
-vline metal6 $x_return [expr {$y_return - 3.0}] [expr {$qy + 2.0}] 6.0
+set h [expr {$return_width / 2.0}]
+hline metal6 $y_return [expr {$x_return - 3.0}] $rx2 $return_width
+via_array 6 7 $rx1 [expr {$y_return - $h}] $rx2 [expr {$y_return + $h}]
+vline metal6 $x_return [expr {$y_return - $h}] [expr {$qy + 2.0}] 6.0
 via_array 6 7 [expr {$x_return - 3.0}] [expr {$qy - 2.0}] [expr {$x_return + 3.0}] [expr {$qy + 2.0}]
-set y_vss [dict get $rail_top vss]
-record vss_seq rail 1e-3 6 $width $y_vss 6 $vss_x $y_vss
-record vss_seq rail 1e-3 6 $vss_x $y_vss 7 $vss_x $y_vss
-record vss_seq rail 1e-3 7 $vss_x $y_vss 7 $vss_x $y_return
-record vss_seq rail 1e-3 7 $vss_x $y_return 6 $vss_x $y_return
-record vss_seq rail 1e-3 6 $vss_x $y_return 6 $x_return $y_return
-record vss_seq rail 1e-3 6 $x_return $y_return 6 $x_return $qy
-record vss_seq rail 1e-3 6 $x_return $qy 7 $x_return $qy
+record vss_seq rail 1e-3 6 [expr {$width - 0.15}] [dict get $rail_top vss] 7 $qx $qy
 
 # rst_n and tm_en leave tm_seq's left edge and drop to the bottom edge; tm_step leaves its right edge
 set logic_risers {rst_n 18.0 tm_en 20.0 tm_step 124.0}
@@ -329,6 +314,7 @@ foreach net {inp out vcm ibias trim0 trim1 trim2 test_x test_y tm_en tm_step rst
 
 # OUTPUT
 set handle [open $out_dir/ccl_lpf3.paths w]
+puts $handle "# Wire paths of ccl_lpf3, written by layout/ccl_lpf3.tcl"
 foreach line $records { puts $handle $line }
 close $handle
 gds write $out_dir/ccl_lpf3.gds

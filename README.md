@@ -118,25 +118,24 @@ routed GDS, and netgen matches them against build/logic/tm_seq.spice with the ki
 top's LVS covers the sequencer and the sel lines. test_mux has its place typed below the core (x from 140
 um), and its straps follow once its ports are drawn. Until then the top's LVS cannot match (doc/top.md).
 
-| strap | metal, width | resistance, typical | rule |
-|---|---|---|---|
-| vcm, IP pin to the core's pin | Metal4, 6 um, 14 um long | 0.21 Ohm | 1 Ohm |
-| inp, IP pin to the core's pin | Metal4, 1.2 um, 14 um long | 1.04 Ohm | a few Ohm |
-| vdda and vss, IP pin to the core's pin | TopMetal1, 8 um, 45 um long | 0.10 Ohm each | 0.5 Ohm |
-| vdda, IP pin to bias_gen | TopMetal1, TopMetal2 riser 6 um, 42 Via4 | 1.8 Ohm | |
-| vss, IP pin to bias_gen | TopMetal1, TopMetal2 riser 6 um, 42 Via4 | 2.3 Ohm | |
-| vss, IP pin to tm_seq | TopMetal2 riser, TopMetal1 return 6 um, 1.1 mm | 5.0 Ohm | |
-| vddd, IP pin to tm_seq | TopMetal2, 4 um | 0.05 Ohm | |
+| path | metal, width | typical | high end | rule |
+|---|---|---|---|---|
+| vcm, IP pin to the core's pin | Metal4, 6 um, 14 um long | 0.21 Ohm | 0.24 Ohm | 1 Ohm |
+| inp, IP pin to the core's pin | Metal4, 1.2 um, 14 um long | 1.03 Ohm | 1.20 Ohm | a few Ohm |
+| vdda_core, vss_core, IP pin to the core's pin | TopMetal1, 8 um, 45 um long | 0.10 Ohm | 0.12 Ohm | 0.5 Ohm |
+| vdda_bias, IP pin to bias_gen | TopMetal1, TopMetal2 riser 6 um, 42 Via4 | 1.76 Ohm | 2.83 Ohm | |
+| vss_bias, IP pin to bias_gen | TopMetal1, TopMetal2 riser 6 um, 42 Via4 | 1.83 Ohm | 2.89 Ohm | |
+| vss_seq, IP pin to tm_seq | TopMetal2 riser, TopMetal1 return 10 um, 1.1 mm | 3.50 Ohm | 4.93 Ohm | |
+| vddd_seq, IP pin to tm_seq | TopMetal2, 4 um | 0.05 Ohm | 0.06 Ohm | |
 
-The figures are sheet and cut counts from the drawn geometry (Metal4 88, TopMetal1 18, TopMetal2 11
-mOhm/sq, Via4 9, TopVia1 2.2, TopVia2 1.1 Ohm a cut), along each strap's centre line. bias_gen draws 0.31
-mA at most, so its rails drop under 1 mV. Every strap stays within the kit's current density at 105 C: the
-6 mA of vdda is 0.75 mA/um on TopMetal1 against 15, and vcm's 1.4 mA peak is 0.23 mA/um on Metal4 against 2.
-
-The script also writes build/layout/ccl_lpf3.paths for the wire script, one strap piece or via array a
-line, as `path NAME GROUP CURRENT_A LAYER X Y LAYER X Y` in um of the top cell. GROUP is arm (vcm, from the
-IP pin), series (inp) or rail (vdda_core, vss_core, vdda_bias, vss_bias, vss_seq, vddd_seq, from the IP
-pin to the block's supply pin). A record whose two layers differ is a via array at one point.
+The script also writes build/layout/ccl_lpf3.paths for the wire script, one path a line from the IP's pin
+to the block's pin, as `path NAME GROUP CURRENT_A LAYER X Y LAYER X Y` in um of the top cell. GROUP is arm
+(vcm), series (inp) or rail (the other six). The figures above are the wire script's on that file
+(`tclsh layout/wires.tcl build/layout/ccl_lpf3.gds build/layout/ccl_lpf3.paths`, sheet and cut
+resistances from the kit's extraction file). For vcm, inp and the core's rails they agree with a count of
+squares by hand within 1 %. The 2 Ohm rail rule is for the conveyors. bias_gen draws 0.31 mA at most and
+the paths file gives tm_seq 1 mA, so their rails drop under 1 mV and 4 mV. The worst current density is 17 % of the
+kit's rule at 105 C (vdda_bias, on the 1.2 um Metal4 tap), and the core's 6 mA on TopMetal1 is 5 %.
 
 `make top` builds build/layout/ccl_lpf3.gds, runs the kit's KLayout DRC on one thread (density left out,
 as for the blocks), extracts the top in Magic and compares it with netgen against spice/ccl_lpf3.spice,
