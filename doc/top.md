@@ -1,16 +1,16 @@
 # ccl_lpf3 top: DRC and LVS
 
-`make top` drew build/layout/ccl_lpf3.gds with layout/ccl_lpf3.tcl and checked it on commit a10adcb.
+`make top` drew build/layout/ccl_lpf3.gds with layout/ccl_lpf3.tcl and checked it on commit b9fa7a8.
 The drawn top holds ccl3_core, bias_gen, tm_seq.
 This file is written by layout/top.tcl and is replaced by every run.
 
 | check | result | time |
 |---|---|---|
-| DRC, kit KLayout deck | 0 errors | 70 s |
-| extraction, Magic | done | 19 s |
+| DRC, kit KLayout deck | 0 errors | 85 s |
+| extraction, Magic | done | 17 s |
 | LVS, netgen against spice/ccl_lpf3.spice | mismatch (Top level cell failed pin matching.) | 0 s |
 
-The three steps took 89 s in all.
+The three steps took 102 s in all.
 
 test_mux is not drawn yet (no build/layout/test_mux.gds), so the schematic's xmux, its
 test_x and test_y pins and the sel lines have no drawn counterpart, and LVS cannot match.
