@@ -193,24 +193,28 @@ proc draw_resistors {} {
     set y_sil -18.0
 
     # column r1 r2 w l, rppd row
+    # Each rppd is drawn shorter than its 15.16 or 13.75 um by the wire on its path, at 65 Ohm/um, from
+    # the wires bench on this core: R_S 9.6 Ohm (inp and n1, with the top's inp strap), R_L 8.1 Ohm (out
+    # and its vcm arm), Ra 8.3 Ohm and Rb 11.7 Ohm (X path, link, vcm arm and the top's vcm strap), the
+    # pairs taking their mean so that they stay alike.
     set rppd {
         dummy_left  0 vss vss 4 15.16
-        rs          1 n1  inp 4 15.16
-        rb4         2 x4  nb4 4 13.89
-        ra1         3 x1  na1 4 13.89
-        ra2         4 x2  na2 4 13.89
-        rb3         5 x3  nb3 4 13.89
-        rl          6 out vcm 4 15.16
+        rs          1 n1  inp 4 15.01
+        rb4         2 x4  nb4 4 13.575
+        ra1         3 x1  na1 4 13.625
+        ra2         4 x2  na2 4 13.625
+        rb3         5 x3  nb3 4 13.575
+        rl          6 out vcm 4 15.035
         dummy_right 7 vss vss 4 15.16
     }
     # column r1 r2 w l, rsil row
     set rsil {
-        dummy_sil_left  0 vss vss 1 10.68
-        sb4             2 nb4 vcm 1 10.68
-        sa1             3 na1 vcm 1 10.68
-        sa2             4 na2 vcm 1 10.68
-        sb3             5 nb3 vcm 1 10.68
-        dummy_sil_right 7 vss vss 1 10.68
+        dummy_sil_left  0 vss vss 1 11.97
+        sb4             2 nb4 vcm 1 11.97
+        sa1             3 na1 vcm 1 11.97
+        sa2             4 na2 vcm 1 11.97
+        sb3             5 nb3 vcm 1 11.97
+        dummy_sil_right 7 vss vss 1 11.97
     }
     set x_edge_left -4.5
     set x_edge_right [expr {7 * $pitch + 8.0}]

@@ -3,21 +3,23 @@
 .subckt ccl3_core inp out vcm trim0 trim1 trim2 vbp vcp vbn vcn n1 n2 x1 x2 x3 x4 vdda vss
 
 * TERMINATIONS
-* 1 kOhm, 60 um2 each so their mismatch stays a small part of the corner spread
-xrs inp n1 vss rppd w=4u l=15.16u b=0 m=1
-xrl out vcm vss rppd w=4u l=15.16u b=0 m=1
+* 1 kOhm with their wires, 60 um2 each so their mismatch stays a small part of the corner spread. Each
+* rppd here and below is shorter than 1 kOhm by the wire resistance that the wires bench measures on
+* its path (the lengths are those of layout/ccl3_core.tcl, where the figures are given).
+xrs inp n1 vss rppd w=4u l=15.01u b=0 m=1
+xrl out vcm vss rppd w=4u l=15.035u b=0 m=1
 
 * CONVEYOR X RESISTORS
-* 1 kOhm each, 918 Ohm rppd and 82 Ohm rsil towards vcm. The rsil part's +3100 ppm/K cancels the
-* corner's drift from the conveyors' lag (doc/failures/ladder-drift.md).
-xra1 x1  na1 vss rppd w=4u l=13.89u b=0 m=1
-xsa1 na1 vcm vss rsil w=1u l=10.68u b=0 m=1
-xra2 x2  na2 vss rppd w=4u l=13.89u b=0 m=1
-xsa2 na2 vcm vss rsil w=1u l=10.68u b=0 m=1
-xrb3 x3  nb3 vss rppd w=4u l=13.89u b=0 m=1
-xsb3 nb3 vcm vss rsil w=1u l=10.68u b=0 m=1
-xrb4 x4  nb4 vss rppd w=4u l=13.89u b=0 m=1
-xsb4 nb4 vcm vss rsil w=1u l=10.68u b=0 m=1
+* 1 kOhm each with their wires, 909 Ohm of rppd and 91 Ohm of rsil towards vcm. The rsil part's
+* +3100 ppm/K cancels the corner's drift from the conveyors' lag (doc/failures/ladder-drift.md).
+xra1 x1  na1 vss rppd w=4u l=13.625u b=0 m=1
+xsa1 na1 vcm vss rsil w=1u l=11.97u b=0 m=1
+xra2 x2  na2 vss rppd w=4u l=13.625u b=0 m=1
+xsa2 na2 vcm vss rsil w=1u l=11.97u b=0 m=1
+xrb3 x3  nb3 vss rppd w=4u l=13.575u b=0 m=1
+xsb3 nb3 vcm vss rsil w=1u l=11.97u b=0 m=1
+xrb4 x4  nb4 vss rppd w=4u l=13.575u b=0 m=1
+xsb4 nb4 vcm vss rsil w=1u l=11.97u b=0 m=1
 
 * SIMULATED INDUCTOR
 * u1 and u2 put Ga*(v(n1) - v(out)) into n2, u3 and u4 return Gb*v(n2) to out and n1
