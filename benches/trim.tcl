@@ -26,8 +26,11 @@ set sweep_points 401
 # takes its corner's code from the production trim table instead and prints its corner under its own name.
 # With --ends, used by the between-corner sweep, one search serves a list of temperature and supply ends,
 # and each end's figures carry its own suffix.
+# With --wires, used by the wired sweep, each listed resistor of the extracted core gets its measured wire
+# in series.
 set typed 0
 set ends {}
+set wires {}
 if {[llength $argv] == 1 && [lindex $argv 0] eq "--table"} {
     set typed 1
 } elseif {[llength $argv] == 2 && [lindex $argv 0] eq "--ends"} {
@@ -35,8 +38,13 @@ if {[llength $argv] == 1 && [lindex $argv 0] eq "--table"} {
         puts stderr "trim: --ends: $ends"
         exit 2
     }
+} elseif {[llength $argv] == 2 && [lindex $argv 0] eq "--wires"} {
+    if {[catch {trim::read_wires [read_file [lindex $argv 1]]} wires]} {
+        puts stderr "trim: --wires: $wires"
+        exit 2
+    }
 } elseif {$argv ne {}} {
-    puts stderr "trim: usage: trim.tcl ?--table | --ends TEMP/VDD/VDD_LO,...?"
+    puts stderr "trim: usage: trim.tcl ?--table | --ends TEMP/VDD/VDD_LO,... | --wires FILE?"
     exit 2
 }
 
@@ -56,6 +64,14 @@ set stdcells $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_st
 if {[catch {trim::core_source [read_file $netlist]} source]} {
     puts stderr "trim: $netlist: $source"
     exit 1
+}
+if {$wires ne {}} {
+    if {[catch {trim::insert_wires [read_file $netlist] $wires} wired]} {
+        puts stderr "trim: $netlist: $wired"
+        exit 1
+    }
+    set netlist $folder/wired.spice
+    write_file $netlist $wired
 }
 if {[catch {
     set production [trim::table [read_file [file join $root spice trim_table.spice]]]

@@ -340,3 +340,79 @@ proc trim::corner_code {table corner_id} {
     }
     return [dict get $table [dict get $names $corner_id]]
 }
+
+# WIRES IN SERIES
+# A wires list has one line per resistor, "NET_A NET_B END OHMS": the rppd or rsil of ccl3_core between
+# NET_A and NET_B gets a wire of OHMS at its END. The wire takes metal's +3500 ppm/K, the coefficient of
+# the kit's parasitic metal model.
+proc trim::read_wires {text} {
+    set wires {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim [regsub {#.*} $line {}]]
+        if {$line eq {}} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 4} {
+            error "line $number: '$line' is not NET_A NET_B END OHMS"
+        }
+        lassign $words a b end ohms
+        if {$end ni [list $a $b]} {
+            error "line $number: $end is neither end of the resistor between $a and $b"
+        }
+        if {![string is double -strict $ohms] || $ohms <= 0 || $ohms > 100} {
+            error "line $number: '$ohms' is not a wire resistance in Ohm"
+        }
+        lappend wires [list $a $b $end $ohms]
+    }
+    if {![llength $wires]} {
+        error "the wires list is empty"
+    }
+    return $wires
+}
+
+proc trim::insert_wires {netlist wires} {
+    set lines [split $netlist \n]
+    set inside 0
+    set last_end -1
+    set index 0
+    set devices {}
+    foreach line $lines {
+        if {[regexp -nocase {^\.subckt\s+ccl3_core(\s|$)} $line]} {
+            set inside 1
+        } elseif {$inside && [regexp -nocase {^\.ends} $line]} {
+            set inside 0
+            set last_end $index
+        } elseif {$inside && [regexp -nocase {^(x\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(rppd|rsil)(\s.*)?$} $line -> name first second body model]} {
+            lappend devices $index [list $first $second]
+        }
+        incr index
+    }
+    if {$last_end < 0} {
+        error "the netlist has no ccl3_core"
+    }
+    set added {}
+    set count 0
+    foreach wire $wires {
+        lassign $wire a b end ohms
+        set matches {}
+        foreach {at ends} $devices {
+            if {[lsort $ends] eq [lsort [list $a $b]]} {
+                lappend matches $at
+            }
+        }
+        if {[llength $matches] != 1} {
+            error "[llength $matches] resistors of ccl3_core lie between $a and $b, not one"
+        }
+        set at [lindex $matches 0]
+        set words [regexp -all -inline {\S+} [lindex $lines $at]]
+        set node ${end}_wire[incr count]
+        set position [expr {[lindex $words 1] eq $end ? 1 : 2}]
+        lset lines $at [join [lreplace $words $position $position $node]]
+        lappend added "rwire$count $node $end $ohms tc1=3.5e-3"
+    }
+    set lines [linsert $lines $last_end {*}$added]
+    return [join $lines \n]
+}

@@ -405,3 +405,48 @@ test header-garbled "a garbled corner_id fails" -body {
 } -returnCodes error -match glob -result "*not a number*"
 
 file delete -force [file join [tcltest::temporaryDirectory] trim_tables]
+
+# WIRES IN SERIES
+set wired_core ".subckt ccl3_core inp out vcm x1 vss
+X1 na1 x1 vss rppd l=13.625u w=4u
+X2 vcm na1 vss rsil l=11.97u w=1u
+X3 inp n1 vss rppd l=15.01u w=4u
+Cw1 x1 vss 1f
+.ends
+"
+
+test wires-insert "a wire goes in at the named end of the one resistor between two nets" -body {
+    trim::insert_wires $wired_core [trim::read_wires "na1 vcm vcm 8.3\nn1 inp inp 9.6\n"]
+} -result ".subckt ccl3_core inp out vcm x1 vss
+X1 na1 x1 vss rppd l=13.625u w=4u
+X2 vcm_wire1 na1 vss rsil l=11.97u w=1u
+X3 inp_wire2 n1 vss rppd l=15.01u w=4u
+Cw1 x1 vss 1f
+rwire1 vcm_wire1 vcm 8.3 tc1=3.5e-3
+rwire2 inp_wire2 inp 9.6 tc1=3.5e-3
+.ends
+"
+
+test wires-no-resistor "nets with no resistor between them fail" -body {
+    trim::insert_wires $wired_core [trim::read_wires "x1 vcm vcm 8.3\n"]
+} -returnCodes error -result "0 resistors of ccl3_core lie between x1 and vcm, not one"
+
+test wires-no-core "a netlist without ccl3_core fails" -body {
+    trim::insert_wires ".subckt other a b\n.ends\n" [trim::read_wires "a b a 1\n"]
+} -returnCodes error -result "the netlist has no ccl3_core"
+
+test wires-wrong-end "an end that is not one of the two nets fails" -body {
+    trim::read_wires "na1 vcm x1 8.3\n"
+} -returnCodes error -match glob -result "line 1: x1 is neither end*"
+
+test wires-garbled "a line short of its resistance fails" -body {
+    trim::read_wires "# ends\nna1 vcm vcm\n"
+} -returnCodes error -match glob -result "line 2: *"
+
+test wires-ohms "a resistance that is no number fails" -body {
+    trim::read_wires "na1 vcm vcm eight\n"
+} -returnCodes error -match glob -result "*not a wire resistance*"
+
+test wires-empty "an empty list fails" -body {
+    trim::read_wires "# nothing\n"
+} -returnCodes error -result "the wires list is empty"
