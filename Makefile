@@ -42,7 +42,7 @@ build/logic/tm_seq.spice: build/logic/tm_seq.v
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-LAYOUTS := build/layout/ccl3_core.gds build/layout/bias_gen.gds
+LAYOUTS := build/layout/ccl3_core.gds build/layout/bias_gen.gds build/layout/test_mux.gds
 
 layout: $(LAYOUTS)
 
@@ -69,14 +69,17 @@ sim: netlists logic layout
 test: netlists logic layout
 	tclsh tests/run.tcl
 	tclsh layout/rules.tcl build/layout/ccl3_core.gds
+	tclsh layout/rules.tcl --absent topmetal2 build/layout/test_mux.gds
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
 	done
 
 # LAYOUT RULES
+# test_mux goes no higher than TopMetal1, so it has no TopMetal2 to check
 rules: layout
 	tclsh layout/rules.tcl build/layout/ccl3_core.gds
+	tclsh layout/rules.tcl --absent topmetal2 build/layout/test_mux.gds
 
 # STOCK FLOW
 # ORFS places and routes tm_seq at its slow and fast corners into build/flow. Any change to the RTL or

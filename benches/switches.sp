@@ -38,6 +38,20 @@ xgy_d cm_d pin_yd out_d 0 tgate
 xtx_d pin_xd 0 tester
 xty_d pin_yd 0 tester
 
+* VDDD LOST WHILE SELECTED
+* The sequencer's sel output falls with its own supply, so the input follows vddd down.
+.param tloss=1.5u
+vdda_l vdda_l 0 {vdd}
+vddd_l vddd_l 0 pwl(0 {vdd_lo} {tloss} {vdd_lo} {tloss+0.1u} 0)
+vin_l in_l_src 0 pwl(0 0 0.5u 0 {0.5u+0.2n} {vdd_lo} {tloss} {vdd_lo} {tloss+0.1u} 0)
+rin_l in_l_src in_l 200
+xls_l in_l en_l enb_l vdda_l vddd_l 0 lvl_shift
+vcm_l cm_l 0 1.0
+xgx_l cm_l pin_xl en_l 0 tgate
+xgy_l cm_l pin_yl en_l 0 tgate
+xtx_l pin_xl 0 tester
+xty_l pin_yl 0 tester
+
 * POWER-UP
 * vdda ramps first and vddd stays at 0 for 5 us. Shifter 1 stays deselected, shifter 2 is selected at 9 us.
 * Each shifter has its own supplies so that its static current can be read.
@@ -100,6 +114,24 @@ meas tran td_desel_out trig v(in_d) val=$&half_lo fall=1 targ v(out_d) val=$&hal
 meas tran td_desel_outb trig v(in_d) val=$&half_lo fall=1 targ v(outb_d) val=$&half_hi rise=1
 let delay = max(max(td_sel_out, td_sel_outb), max(td_desel_out, td_desel_outb))*1e9
 echo ls_delay_ns = $&delay
+
+* VDDD LOST
+* Times follow tloss = 1.5 us; en is read 1 us after vddd starts to fall
+save en_l vdda_l
+tran 1n 2.7u
+meas tran ls_loss_sel_v find v(en_l) at=1.5u
+meas tran loss_en_at find v(en_l) at=2.5u
+* A failed meas keeps the old value, so a shifter that never falls prints the end of the run
+let loss_cross = 2.7e-6
+meas tran loss_cross when v(en_l)=0.3 fall=1 from=1.5u
+let loss_fall = (loss_cross - 1.5e-6)*1e9
+let loss_en = loss_en_at
+* A shifter that never selected proves nothing, so it prints vdda
+if ls_loss_sel_v < 0.9*v(vdda_l)[0]
+  let loss_en = v(vdda_l)[0]
+end
+echo ls_loss_en_v = $&loss_en
+echo ls_loss_fall_ns = $&loss_fall
 
 * POWER-UP
 save i(vmx1) i(vmy1) i(vmx2) i(vmy2) i(vdda1) i(vdda2) i(vddd1) i(vddd2) en1 enb1 en2 enb2

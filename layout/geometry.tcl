@@ -69,7 +69,8 @@ set pitch_track 2.0
 
 proc mos_item {name type w l nf nets x y} {
     # nets: drain gate source body
-    set generator [expr {$type eq "n" ? "sg13_hv_nmos" : "sg13_hv_pmos"}]
+    # n and p are thick-oxide devices, nl and pl the thin-oxide ones of the logic supply
+    set generator [dict get {n sg13_hv_nmos p sg13_hv_pmos nl sg13_lv_nmos pl sg13_lv_pmos} $type]
     set bbox [place $generator $name $x $y w $w l $l nf $nf guard 1 \
         topc 1 botc 1 conn_gates 1 viasrc 0 viadrn 0 viagate 100]
     lassign $bbox x1 y1 x2 y2

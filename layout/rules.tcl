@@ -793,29 +793,53 @@ proc figure_line {rule worst limit count at} {
 }
 
 # ARGUMENTS
-set usage "usage: rules.tcl LAYOUT.gds|LAYOUT.txt ?TOPCELL?"
-foreach argument $argv {
-    if {[string match -* $argument]} {
+# A block drawn without a metal names it with --absent, so its rules print as absent instead of stopping the run
+set usage "usage: rules.tcl ?--absent LAYER ...? LAYOUT.gds|LAYOUT.txt ?TOPCELL?"
+set optional {metal1 metal2 metal3 metal4 metal5 topmetal2}
+set absent {}
+set positional {}
+for {set i 0} {$i < [llength $argv]} {incr i} {
+    set argument [lindex $argv $i]
+    if {$argument eq "--absent"} {
+        incr i
+        if {$i >= [llength $argv]} {
+            puts stderr "rules: --absent needs a layer\n$usage"
+            exit 2
+        }
+        set layer [lindex $argv $i]
+        if {$layer ni $optional} {
+            puts stderr "rules: unknown layer $layer for --absent (one of [join $optional {, }])\n$usage"
+            exit 2
+        }
+        lappend absent $layer
+    } elseif {[string match -* $argument]} {
         puts stderr "rules: unknown option $argument\n$usage"
         exit 2
+    } else {
+        lappend positional $argument
     }
 }
-if {[llength $argv] < 1 || [llength $argv] > 2} {
+if {[llength $positional] < 1 || [llength $positional] > 2} {
     puts stderr $usage
     exit 2
 }
-lassign $argv path requested
+lassign $positional path requested
 
 # LAYOUT
 parse [load_text $path]
 set top [top_cell $requested]
 set shapes [flat $top]
 
-# A rule whose layer is absent would print none and pass, so a missing layer stops the run
+# A rule whose layer is absent would print none and pass, so a missing layer stops the run unless it was named
 set needs {activ LU.b psd LU.b metal1 {M1.e M1.f} metal2 {M2.e M2.f} metal3 {M3.e M3.f}
            metal4 {M4.e M4.f} metal5 {M5.e M5.f} topmetal2 TM2.bR}
 foreach {name rules} $needs {
-    if {![dict exists $shapes $name] || ![llength [dict get $shapes $name]]} {
+    set count [expr {[dict exists $shapes $name] ? [llength [dict get $shapes $name]] : 0}]
+    if {$name in $absent} {
+        if {$count} {
+            fail "$top has $count [expr {$count == 1 ? "shape" : "shapes"}] on $name ([dict get $layers $name]), which --absent says it has none of"
+        }
+    } elseif {!$count} {
         fail "$top has no shape on $name ([dict get $layers $name]), which [join $rules { and }] [expr {[llength $rules] > 1 ? "need" : "needs"}]"
     }
 }
@@ -827,6 +851,10 @@ lassign [lu_b $shapes] worst over at
 puts [figure_line LU.b $worst $lu_b_limit $over $at]
 incr total $over
 foreach {rule layer width run space} $spacing_rules {
+    if {$layer in $absent} {
+        puts [format "%-7s %9s %9.3f  %-6s %5s  %s" $rule none $space absent - "no $layer"]
+        continue
+    }
     lassign [spacing $shapes $rule $layer $width $run $space] worst violations at
     puts [figure_line $rule $worst $space $violations $at]
     incr total $violations

@@ -18,9 +18,4 @@ xgx2 x3 test_x en2 vss tgate
 xgy2 y3 test_y en2 vss tgate
 xgx3 x4 test_x en3 vss tgate
 xgy3 y4 test_y en3 vss tgate
-
-* ESTIMATED WIRE LOADS
-* The test buses run the length of the conveyor row
-xwtx test_x vss cparasitic c=60f
-xwty test_y vss cparasitic c=60f
 .ends test_mux

@@ -276,8 +276,41 @@ test wrong-top "a top cell that is not in the layout fails" -body {
     refused "*no cell nokit_top*" [case_path rules_clean.txt] nokit_top
 } -result {2 1 1}
 
+# DECLARED ABSENT LAYERS
+proc without_topmetal2 {} {
+    set text [case_text rules_clean.txt]
+    set text [join [lsearch -all -inline -not -glob [split $text \n] {box 134 0 *}] \n]
+    return [scratch no_topmetal2.txt $text]
+}
+
+test absent-layer "a layer named absent prints its rule as absent and the rest still run" -body {
+    lassign [rules --absent topmetal2 [without_topmetal2]] status figures output
+    list $status [dict exists $figures M5.e] [regexp {TM2\.bR\s+none\s+5\.000\s+absent} $output] \
+        [string match "*rules: clean (TOP)*" $output]
+} -result {0 1 1 1}
+
+test absent-undeclared "the same layout without --absent still fails" -body {
+    refused "*no shape on topmetal2 (134/0)*TM2.bR*" [without_topmetal2]
+} -result {2 1 1}
+
+test absent-present "a layer named absent that has shapes fails" -body {
+    refused "*2 shapes on topmetal2*--absent*" --absent topmetal2 [case_path rules_clean.txt]
+} -result {2 1 1}
+
+test absent-unknown "an unknown layer for --absent fails with the usage" -body {
+    refused "*unknown layer nokit_metal*usage*" --absent nokit_metal [case_path rules_clean.txt]
+} -result {2 1 1}
+
+test absent-diffusion "activ cannot be named absent, since LU.b needs it" -body {
+    refused "*unknown layer activ*" --absent activ [case_path rules_clean.txt]
+} -result {2 1 1}
+
+test absent-last "--absent with no layer fails with the usage" -body {
+    refused "*needs a layer*usage*" [case_path rules_clean.txt] --absent
+} -result {2 1 1}
+
 foreach name {reversed_rules_lub_two.txt reversed_rules_m1e_two.txt damaged.txt empty.txt poly_only.txt
-              no_metal5.txt broken.gds} {
+              no_metal5.txt no_topmetal2.txt broken.gds} {
     file delete [file join [tcltest::temporaryDirectory] $name]
 }
 

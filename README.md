@@ -47,7 +47,7 @@ out is (V1 - V3)/(s C2 Ra Rb), which is the inductor L2 = C2 Ra Rb.
 | cap_bank1, cap_bank2, cap_bank3 | xschem leaves | xschem/cap_bank1.sch to cap_bank3.sch |
 | tgate, lvl_shift | xschem leaves | xschem/tgate.sch, xschem/lvl_shift.sch |
 | ccl3_core, test_mux, ccl_lpf3 | SPICE | spice/ |
-| ccl3_core, bias_gen | drawn from the kit's Magic generators | layout/ccl3_core.tcl, layout/bias_gen.tcl, layout/geometry.tcl |
+| ccl3_core, bias_gen, test_mux | drawn from the kit's Magic generators | layout/ccl3_core.tcl, layout/bias_gen.tcl, layout/test_mux.tcl, layout/geometry.tcl |
 | tm_seq | SystemVerilog, placed and routed in sg13g2_stdcell by the stock OpenROAD flow | rtl/tm_seq.sv, flow/ |
 | ccl_lpf3 | real-number SystemVerilog model of the whole IP | model/ccl_lpf3.sv |
 
@@ -97,6 +97,15 @@ about half of each ladder node's wiring inside the conveyors and the bank top pl
 channel and its risers. Leaving one trim1 unit out of the drawn C2 bank
 (tests/faults/ccl3_core_c2_unit_missing.patch) fails LVS, since xc2/XC3 then holds 466.5 instead of 622
 um2 of MIM.
+
+test_mux is drawn by layout/test_mux.tcl as one row under a channel of typed tracks: the eight test gates
+nearest the left edge, where every port is labelled on Metal4, then the four level shifters. Its device
+sizes sit in one table at the top of the script. test_x and test_y run on the two tracks nearest the
+gates and end at the same x, so each carries about 13 fF of extracted wiring in place of the 60 fF that
+the schematic estimated. signoff/test_mux.toml checks it alone (DRC, LVS, capacitance extraction and the
+read error through the extracted gates at each corner), and signoff/lpf3.toml simulates it from its
+extracted layout. `make rules` runs layout/rules.tcl on it with `--absent topmetal2`, since it goes no
+higher than TopMetal1.
 
 ## Model and test-mode logic
 

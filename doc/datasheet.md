@@ -42,6 +42,8 @@ from `make records`, each on the commit given with it.
 
 vdda may come up before vddd. With vddd absent, every level shifter wakes deselected, so no test gate
 conducts (powerup bench, rows shifter_wake and powerup_pin_current).
+If vddd is lost while a conveyor is selected, its level shifter drops the selection within about 0.1 us,
+because the select side is held only while the 1.2 V input conducts (switches bench, row shifter_vddd_loss).
 
 ## Performance
 
