@@ -107,6 +107,11 @@ read error through the extracted gates at each corner), and signoff/lpf3.toml si
 extracted layout. `make rules` runs layout/rules.tcl on it with `--absent topmetal2`, since it goes no
 higher than TopMetal1.
 
+With the drawn test_mux in place of the schematic one, the powerup bench's test-pin current rose from
+0.054 to 0.234 uA at typical (0.264 uA slow, 0.129 uA fast, against 1 uA). The peaks are displacement
+current of a few fC, about 20 ns wide, while the conveyors wake near vdda = 2.2 V, with every en at 0 V.
+They come from about 1 fF between each gate's drain and source straps.
+
 ## Model and test-mode logic
 
 model/ccl_lpf3.sv models the whole IP in real numbers for chip simulation. benches/model.tcl fits its
