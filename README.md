@@ -110,7 +110,8 @@ higher than TopMetal1.
 With the drawn test_mux in place of the schematic one, the powerup bench's test-pin current rose from
 0.054 to 0.234 uA at typical (0.264 uA slow, 0.129 uA fast, against 1 uA). The peaks are displacement
 current of a few fC, about 20 ns wide, while the conveyors wake near vdda = 2.2 V, with every en at 0 V.
-They come from about 1 fF between each gate's drain and source straps.
+The extracted netlist puts about 0.9 fF between each conveyor node and its test pin (x1 to test_x, for
+example), which the schematic gate does not have.
 
 ## Model and test-mode logic
 
