@@ -8,7 +8,7 @@ FLOW_RESULTS := build/flow/results/ihp-sg13g2/tm_seq/base
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic layout picture sim test clean rules between crossings curves plots records flow top area
+.PHONY: all netlists logic layout picture sim test clean rules between crossings curves plots records flow wired top area
 .DELETE_ON_ERROR:
 
 all: netlists logic layout sim
@@ -120,6 +120,10 @@ between: netlists logic
 
 crossings: netlists logic
 	tclsh benches/sweeps/crossings.tcl
+
+# The corner with every resistor's measured wire in series, against the extracted core alone
+wired: netlists logic layout top
+	tclsh benches/sweeps/wired.tcl
 
 # The model fitted at the three corners: its parameter files in model/ and its records in doc/data/
 records: netlists logic layout

@@ -32,7 +32,7 @@ set target 60.0
 # sits at the search conditions
 set end_list [join [lmap end $ends {join [lrange $end 1 3] /}] ,]
 set bench_lines [list {} {[[bench]]} {name = "trim_ends"} "command = \"tclsh benches/trim.tcl --ends $end_list\"" \
-                     {cell = ["ccl3_core", "ccii_pos", "ccii_neg", "bias_gen", "cap_bank1", "cap_bank2", "cap_bank3", "tgate", "lvl_shift"]}]
+                     {cell = ["ccl3_core", "ccii_pos", "ccii_neg", "bias_gen", "cap_bank1", "cap_bank2", "cap_bank3", "tgate", "lvl_shift", "test_mux"]}]
 
 # RUNS
 set folder [file join $sweep::root build sweeps between]
