@@ -47,11 +47,11 @@ LAYOUTS := build/layout/ccl3_core.gds build/layout/bias_gen.gds build/layout/tes
 layout: $(LAYOUTS)
 
 # Each block has its own Magic script
-build/layout/%.gds: layout/%.tcl layout/geometry.tcl layout/extblock.py
+build/layout/%.gds: layout/%.tcl layout/geometry.tcl layout/extblock.tcl
 	@mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1
-	$(PYTHON_EXE) layout/extblock.py $@
+	tclsh layout/extblock.tcl $@
 	@test -s $@
 
 # TOP
