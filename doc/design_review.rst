@@ -240,8 +240,8 @@ the model and document findings follow with their own work.
      - rsil has its own process axis (6.02 to 7.98 Ohm/sq, drawn apart from rppd), which moves the corner
        when Ra and Rb carry an rsil part.
      - minor
-     - Ra and Rb carry 8.3 % of rsil, set from the drift measured at typical and checked at slow and fast
-       (doc/failures/ladder-drift.md). make between sweeps rsh_rsil at 6.02, 7.0 and 7.98 Ohm/sq.
+     - Ra and Rb carry 9.1 % of rsil, set from the drift measured on the reworked core and checked at
+       every corner (doc/failures/ladder-drift.md). make between sweeps rsh_rsil at 6.02, 7.0 and 7.98 Ohm/sq.
      - row trim_drift at every corner end; make between (doc/between.md)
    * - R34
      - Fast took code 7, the top code, because typical sat on code 4.
@@ -250,4 +250,21 @@ the model and document findings follow with their own work.
        L2 (Ra and Rb at 1036 Ohm) it put slow on code 1, where the 240 MHz attenuation fell to 29.6 dB
        (doc/failures/trim-centring.md). The table stays 4, 2 and 7.
      - row trim_code; pending fast-code-top
-
+   * - R21
+     - The drawn core's wires changed the ladder: one shared 140 Ohm vcm return, 145 Ohm on inp, 100 Ohm
+       on the rails, 0.4 um straps over the current rule, and a layout script that assigned tracks.
+     - serious
+     - vcm is a star of five Metal4 arms to the vcm pad; inp and the rails enter at the core's top edge;
+       the ladder nodes run on TopMetal1 and the X nodes on 3 um Metal4 with wide risers and cut arrays.
+       Every position, track, riser slot and bank shift is typed in the layout scripts.
+       layout/wires.tcl measures each path from the drawn geometry.
+     - rows wire_vcm_arm, wire_vcm_shared, wire_series, wire_rail, wire_density, wire_n1_out_length,
+       wire_n2_symmetry, wire_n2_out_coupling; tests/test_wires.tcl (hand figures, over the rule, bad
+       input)
+   * - R26
+     - Wire resistance sat outside the corner budget, and the trim hid it at the sign-off points.
+     - serious
+     - Each rppd is drawn shorter by the wire measured on its path (R_S 9.6, R_L 8.1, Ra 8.3, Rb 11.7
+       Ohm, with the top's inp and vcm straps). make wired runs the trim bench with every measured wire
+       in series at metal's +3500 ppm/K and compares the corner with the CI run's at every corner end.
+     - make wired (doc/wired.md); tests/test_trim.tcl (wires list)

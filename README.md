@@ -63,20 +63,43 @@ cancels the corner's drift from the conveyors' lag (doc/failures/ladder-drift.md
 
 ## Layout
 
-ccl3_core and bias_gen are each drawn by a Magic Tcl script of their own (layout/ccl3_core.tcl,
-layout/bias_gen.tcl), which places the kit's device generators and types every position, track and strap.
-The procedures they share (device rows under a channel of typed tracks, contact stacks) are in
-layout/geometry.tcl. `make layout` writes build/layout/ccl3_core.gds and build/layout/bias_gen.gds and
-adds EXTBlock over each rppd. A channel crosses the core at mid height.
-Below it sit the C1 bank, u4, the C2 bank, u3 and the C3 bank, from left to right. Above it sit u1, the
-resistor row and u2, drawn upside down so that their ports also face the channel. Both conveyor columns
-face the C2 bank, so n2 and the x nodes stay between them. Each conveyor is folded into three rows, with
-the devices on x, y and z in the row next to its ports and the y devices nearest the pins. Ladder nodes
-and the other signals run on Metal3 risers and Metal4 tracks in the channel, the ladder nodes on the
-tracks nearest the lower blocks. vdda and vss leave each block on 1.2 um risers and run under TopMetal1
-straps along the upper edge of the channel, but inside the blocks they stay on 0.4 um Metal4. The device
-sizes of each leaf sit in one table in the script (draw_ccii_pos, draw_ccii_neg, draw_bias_gen), and the
+ccl3_core, bias_gen and test_mux are each drawn by a Magic Tcl script of their own (layout/ccl3_core.tcl,
+layout/bias_gen.tcl, layout/test_mux.tcl), which places the kit's device generators and types every
+position, track, riser slot and strap width. The procedures they share (device rows under a channel of
+typed tracks, contact stacks, cut arrays) are in layout/geometry.tcl. `make layout` writes the three GDS
+files under build/layout and adds EXTBlock over each rppd (layout/extblock.tcl), which Magic leaves out.
+
+A channel crosses the core at mid height. Below it sit the C1 bank, u4, the C2 bank, u3 and the C3 bank,
+from left to right, aligned at their top edges. Above it sit u1, the resistor block and u2, upside down and
+aligned at their bottom edges, so that every port faces the channel and the ports of both conveyor types
+meet it at the same heights. The columns are mirrored about the C2 bank's axis, which the resistor block
+and C2's top-plate riser share. The channel has four bands:
+
+| band | layer | nets |
+|---|---|---|
+| lowest | Metal4 | trim0 to trim2 and the bias lines at 0.4 um, x3 and x4 at 3 um |
+| ladder | TopMetal1, 4 um | n2, n1, out, with n1 between n2 and out |
+| supplies | TopMetal1, 12 um | vss, vdda |
+| highest | Metal4, 3 um | x1, x2 |
+
+Each block's ports reach the channel on typed risers in the gaps beside the conveyor columns: wide Metal3
+for the ladder and X nodes, 4.4 um TopMetal2 for the supplies (nearest the block edge) and 0.3 um Metal3
+for the trim and bias lines. The banks' top plates rise straight to their ladder tracks on TopMetal2. The
+resistor block stands each rsil part of Ra and Rb in line below its rppd part, so that every ladder end
+faces the channel and every vcm end faces the core's top edge. Its five vcm ends return on their own
+Metal4 arms to the vcm pad, which is the star point and the core's vcm pin. inp, vcm, vdda and vss are
+pins on the core's top edge (vdda and vss on 10 um TopMetal2 straps over the resistor block), the test
+taps of x1 to x4 and n2 leave through the gaps to the top edge on 0.3 um Metal3, n1 and out end at the
+left and right edges, and the trim and bias pins are on the left edge. Inside each conveyor the devices
+that carry the X and Z currents sit nearest the ports, and x, z, vdda and vss run on wide tracks as far as
+their last current-carrying drop. The device sizes of each leaf sit in one table in its script, and the
 bank unit and base sizes in draw_banks.
+
+Each rppd is drawn shorter than its 1 kOhm share by the wire measured on its path, at 65 Ohm/um of rppd
+w=4u: R_S by 9.6 Ohm (inp, n1 to C1 and the top's inp strap), R_L by 8.1 Ohm, Ra by 8.3 Ohm and Rb by
+11.7 Ohm (X path, link, vcm arm and the top's vcm strap). spice/ccl3_core.spice carries the drawn lengths.
+`make wired` checks the result: it runs the trim bench at each corner with and without every measured wire
+in series (doc/wired.md).
 
 Extraction is capacitance only, so the drawn wires' resistance is measured by layout/wires.tcl (bench
 wires). It flattens the GDS, builds a resistor network of the metal and via shapes between the two ends of
@@ -96,26 +119,28 @@ with coordinates in um in the top cell:
 
 ![ccl3_core layout](doc/ccl3_core_layout.png)
 
+layout/picture.py, the one layout script in Python, draws these pictures with KLayout's layout view
+(`make picture`), because KLayout's renderer has no Tcl interface and Magic's `plot pnm` writes PNM in its
+own display styles. Every other layout script is Tcl.
+
 signoff/ccl3_core.toml checks the core (DRC, LVS, capacitance extraction, the flat loss through the
 extracted core, and the planted C2 fault), and signoff/bias_gen.toml checks bias_gen on its own (DRC, LVS,
 extraction, and its analog supply current on the 50 uA reference against 0.4 mA, row bias_idd, which
 `signoff run signoff/bias_gen.toml` on commit b49635e put at 0.299 to 0.310 mA over the three corners).
-The core's bench takes the schematic bias_gen. Every bench of signoff/lpf3.toml simulates both blocks from their
-extracted layouts. The figures below are from commit c7e4ffe.
+The core's bench takes the schematic bias_gen. Every bench of signoff/lpf3.toml simulates the drawn blocks
+from their extracted layouts. The figures below are from the runs named beside them, on the reworked core.
 
 | figure | value |
 |---|---|
-| core size | 1141 x 333 um (bias_gen 277 x 42 um) |
-| kit DRC (`run_drc.py --mp=1 --density_thr=1 --no_density`) | 0 errors on both blocks |
-| core_loss_1m (`signoff run signoff/ccl3_core.toml`) | -6.064 to -6.020 dB over the three corners |
-| extracted wiring on n1, n2, out, to ground and to other nets | 153, 277, 193 fF |
-| extracted wiring on x1 to x4 | 117 to 138 fF |
+| core size | 1113 x 381 um |
+| core_loss_1m (`signoff run signoff/ccl3_core.toml`) | met, SIGNOFF PASS |
+| extracted wiring on n1, n2, out, to ground and to other nets (`signoff extract`) | 245, 396, 279 fF |
+| extracted wiring on x1 to x4 | 163 to 184 fF |
+| n2 to out (bench coupling) | 2.8 fF |
 
-The wiring is still several times the schematic's estimated wire loads. Extracting the blocks alone puts
-about half of each ladder node's wiring inside the conveyors and the bank top plates, and the rest in the
-channel and its risers. Leaving one trim1 unit out of the drawn C2 bank
-(tests/faults/ccl3_core_c2_unit_missing.patch) fails LVS, since xc2/XC3 then holds 466.5 instead of 622
-um2 of MIM.
+The wires of the rework added 92, 119 and 87 fF at n1, n2 and out, which the banks' fixed capacitors
+give back (doc/failures/core-wire-capacitance.md). Leaving one trim1 unit out of the drawn C2 bank
+(tests/faults/ccl3_core_c2_unit_missing.patch) fails LVS.
 
 test_mux is drawn by layout/test_mux.tcl as one row under a channel of typed tracks: the eight test gates
 nearest the left edge, where every port is labelled on Metal4, then the four level shifters. Its device

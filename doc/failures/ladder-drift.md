@@ -15,3 +15,15 @@
 The 13 % row is a full `signoff sim` of the trim bench. The other two come from copies of its decks with the resistor lengths edited in the extracted netlist, at the 0 C, 3.6 V and 105 C, 3.0 V ends of each corner, which were the worst ends of the full runs. We kept 8.3 % (rppd w=4u l=13.89u in series with rsil w=1u l=10.68u, 82 Ohm of 1 kOhm). The spread that is left comes from the conveyors, whose lag drifts a little more at slow than at fast, so no common fraction cancels both ends exactly.
 
 **Cost**: rsil's sheet resistance has its own process spread (6.02 to 7.98 Ohm/sq, drawn apart from rppd's), so 8.3 % of rsil moves the corner by up to about -/+1.6 % at its corners. `make between` sweeps it as its own axis (doc/between.md). rsil adds no noise over the rppd it replaces at the same total resistance.
+
+## After the wire rework
+
+The reworked core carries its X nodes on wider straps (about 40 fF more at each X node in the extraction), and at 8.3 % the slow corner drifted +0.70 % at 105 C and 3.0 V (`signoff sim signoff/lpf3.toml trim --corner slow`, run folder build/me-trim3-slow, before the 91 Ohm part). We raised the rsil part to 91 Ohm (rsil w=1u l=11.97u, 9.1 %) with 909 Ohm of rppd. The same trim bench then gave, from 0 C to 105 C at both supplies:
+
+| corner | drift (%) |
+|---|---|
+| typical | -0.23 to +0.08 |
+| slow | -0.07 to +0.28 |
+| fast | -0.47 to +0.14 |
+
+These runs are build/me-trim4-typical, -slow and -fast. The rppd parts are also drawn shorter by their measured wires (README, Layout). The between-corner table in doc/between.md predates both changes.
