@@ -91,6 +91,7 @@ test: netlists logic layout
 	tclsh tests/run.tcl
 	tclsh layout/rules.tcl build/layout/ccl3_core.gds
 	tclsh layout/rules.tcl --absent topmetal2 build/layout/test_mux.gds
+	tclsh layout/rules.tcl --absent topmetal2 build/layout/bias_gen.gds
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -101,6 +102,7 @@ test: netlists logic layout
 rules: layout
 	tclsh layout/rules.tcl build/layout/ccl3_core.gds
 	tclsh layout/rules.tcl --absent topmetal2 build/layout/test_mux.gds
+	tclsh layout/rules.tcl --absent topmetal2 build/layout/bias_gen.gds
 
 # STOCK FLOW
 # ORFS places and routes tm_seq at its slow and fast corners into build/flow. Any change to the RTL or
