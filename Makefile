@@ -55,13 +55,13 @@ build/layout/%.gds: layout/%.tcl layout/geometry.tcl layout/extblock.tcl
 	@test -s $@
 
 # TOP
-# The top reads the blocks' GDS and tm_seq's routed GDS; its DRC and LVS run outside CI and report to doc/top.md
-TOP_BLOCKS := $(LAYOUTS) $(FLOW_RESULTS)/6_final.gds $(wildcard build/layout/test_mux.gds)
+# The top reads the blocks' GDS and tm_seq's routed GDS; make top reports its DRC and LVS in doc/top.md
+TOP_BLOCKS := $(LAYOUTS) $(FLOW_RESULTS)/6_final.gds
 
 top: netlists logic build/layout/ccl_lpf3.gds
 	tclsh layout/top.tcl doc/top.md
 
-build/layout/ccl_lpf3.gds: layout/ccl_lpf3.tcl layout/geometry.tcl $(TOP_BLOCKS)
+build/layout/ccl_lpf3.gds: layout/ccl_lpf3.tcl layout/geometry.tcl layout/toplib.tcl $(TOP_BLOCKS)
 	@mkdir -p build/layout
 	rm -f $@ build/layout/ccl_lpf3.paths
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ccl_lpf3.tcl < /dev/null > build/layout/ccl_lpf3.log 2>&1
@@ -86,12 +86,14 @@ sim: netlists logic layout
 	signoff sim $(CONFIG) func --corner typical --samples 0
 
 # TESTS AND SIGN-OFF
-# Every configuration in signoff/ is run whole; only SIGNOFF PASS is signed off
-test: netlists logic layout
+# Every configuration in signoff/ is run whole; only SIGNOFF PASS is signed off. The top's DRC and LVS
+# report to build/top so that CI leaves doc/top.md as make top wrote it.
+test: netlists logic layout build/layout/ccl_lpf3.gds
 	tclsh tests/run.tcl
 	tclsh layout/rules.tcl build/layout/ccl3_core.gds
 	tclsh layout/rules.tcl --absent topmetal2 build/layout/test_mux.gds
 	tclsh layout/rules.tcl --absent topmetal2 build/layout/bias_gen.gds
+	tclsh layout/top.tcl build/top/report.md
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \

@@ -4,10 +4,7 @@ gds read build/layout/ccl_lpf3.gds
 set blocks {ccl3_core bias_gen tm_seq test_mux ccl_lpf3}
 set cells [cellname list allcells]
 foreach cell $blocks {
-    if {[lsearch -exact $cells $cell] < 0} {
-        if {$cell eq "test_mux"} { continue }
-        error "area: build/layout/ccl_lpf3.gds holds no cell $cell"
-    }
+    if {[lsearch -exact $cells $cell] < 0} { error "area: build/layout/ccl_lpf3.gds holds no cell $cell" }
     load $cell
     select top cell
     lassign [box values] x1 y1 x2 y2

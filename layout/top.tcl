@@ -37,7 +37,7 @@ proc run {log args} {
     return [list $code [expr {([clock milliseconds] - $start) / 1000.0}]]
 }
 
-foreach path [list $gds build/logic/tm_seq.spice $stdcells $netgen_setup $drc_script] {
+foreach path [list $gds build/layout/test_mux.gds build/logic/tm_seq.spice $stdcells $netgen_setup $drc_script] {
     if {![file exists $path]} { puts stderr "top: $path is missing"; exit 2 }
 }
 # The leaves are read before anything is run, so a bad one stops the run with build/top untouched
@@ -116,28 +116,6 @@ if {$extracted} {
     set lvs_result "not run: the extraction failed (build/top/extract.log)"
 }
 
-# Until test_mux is drawn, the rest of the top is also compared with xmux left out of the schematic
-set partial_result ""
-if {$extracted && ![file exists build/layout/test_mux.gds]} {
-    set partial_netlist $work/ccl_lpf3.schematic.nomux.spice
-    set partial_report $work/lvs.nomux.report
-    write_file $partial_netlist [regsub -all -line {^xmux .*$} [read_file $schematic_netlist] ""]
-    lassign [run $work/lvs.nomux.log netgen -batch lvs "$layout_netlist ccl_lpf3" "$partial_netlist ccl_lpf3" \
-        $netgen_setup $partial_report] - partial_time
-    set text [expr {[file exists $partial_report] ? [read_file $partial_report] : ""}]
-    set missing [regexp -all -line {^\(no matching pin\)\s+\|(test_x|test_y)\s*$} $text]
-    if {[regexp {Netlists match uniquely} $text] && ![regexp {Property errors were found} $text]} {
-        set partial_result "the netlists match uniquely"
-        if {[regexp {with port errors} $text] && $missing == 2} {
-            append partial_result ", with port errors only on test_x and test_y, which test_mux alone connects"
-        } elseif {[regexp {with port errors} $text]} {
-            append partial_result ", with port errors ($partial_report)"
-        }
-    } else {
-        set partial_result "they do not match ($partial_report)"
-    }
-}
-
 # Device counts on both sides
 proc count_devices {path} {
     set counts {}
@@ -155,8 +133,7 @@ proc count_devices {path} {
 set layout_devices [expr {$extracted ? [count_devices $layout_netlist] : {}}]
 
 # REPORT
-set drawn_blocks [list ccl3_core bias_gen tm_seq]
-if {[file exists build/layout/test_mux.gds]} { lappend drawn_blocks test_mux }
+set drawn_blocks [list ccl3_core bias_gen test_mux tm_seq]
 set total [expr {$drc_time + $extract_time + $lvs_time}]
 set commit [string trim [exec git rev-parse --short HEAD]]
 set dirty [expr {[string trim [exec git status --porcelain -- layout spice xschem rtl flow Makefile]] eq "" ? "" : " with local changes"}]
@@ -174,11 +151,6 @@ if {[string is integer -strict $drc_errors]} {
 lappend lines "| extraction, Magic | [expr {$extracted ? "done" : "failed (build/top/extract.log)"}] | [format %.0f $extract_time] s |"
 lappend lines "| LVS, netgen against spice/ccl_lpf3.spice | $lvs_result | [format %.0f $lvs_time] s |"
 lappend lines "" "The three steps took [format %.0f $total] s in all." ""
-if {"test_mux" ni $drawn_blocks} {
-    lappend lines "test_mux is not drawn yet (no build/layout/test_mux.gds), so the schematic's xmux, its" \
-        "test_x and test_y pins and the sel lines have no drawn counterpart, and LVS cannot match." \
-        "With xmux left out of the schematic (build/top/ccl_lpf3.schematic.nomux.spice), $partial_result." ""
-}
 if {[dict size $drc_rules] > 0} {
     lappend lines "DRC errors by rule:" "" "| rule | errors |" "|---|---|"
     dict for {rule count} $drc_rules { lappend lines "| $rule | $count |" }

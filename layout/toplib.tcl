@@ -65,3 +65,26 @@ proc top_leaf_subckt {text} {
     }
     return [join $lines "\n"]
 }
+
+# PLACEMENT
+# Magic's orientations of a placed cell as {a b c d}, which takes the cell's point (x, y) to
+# (a x + b y, c x + d y). 90v reflects about the diagonal and turns a left edge into the bottom edge.
+set top_orientations {"" {1 0 0 1} h {-1 0 0 1} v {1 0 0 -1} 90v {0 1 1 0}}
+
+# A cell's point in the top, with the cell turned by orient and the lower left corner of its turned
+# bounding box {x1 y1 x2 y2} at (x, y); returns {px py}
+proc top_point {orient bbox x y px py} {
+    global top_orientations
+    if {![dict exists $top_orientations $orient]} { error "no orientation '$orient'" }
+    lassign [dict get $top_orientations $orient] a b c d
+    lassign $bbox x1 y1 x2 y2
+    set xs {}
+    set ys {}
+    foreach {cx cy} [list $x1 $y1 $x2 $y2 $x1 $y2 $x2 $y1] {
+        lappend xs [expr {$a * $cx + $b * $cy}]
+        lappend ys [expr {$c * $cx + $d * $cy}]
+    }
+    set tx [expr {$a * $px + $b * $py + $x - [tcl::mathfunc::min {*}$xs]}]
+    set ty [expr {$c * $px + $d * $py + $y - [tcl::mathfunc::min {*}$ys]}]
+    return [list $tx $ty]
+}

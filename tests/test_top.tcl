@@ -57,3 +57,18 @@ test top-leaf "a leaf's commented .subckt becomes a subcircuit, without .end" -b
 test top-leaf-flat "a netlist without the commented pair is refused" -body {
     top_leaf_subckt "XM1 a en b vss sg13_hv_nmos w=10u l=0.45u\n.end"
 } -returnCodes error -result {no commented .subckt and .ends pair}
+
+# PLACEMENT
+proc top_rounded {point} { lmap value $point {format %.2f $value} }
+test top-point-plain "an unturned cell is only shifted" -body {
+    top_rounded [top_point "" {-1 0.18 1108.855 381.3} 51.0 0.0 -0.5 183.65]
+} -result {51.50 183.47}
+test top-point-diagonal "90v puts a left-edge pin on the bottom edge" -body {
+    top_rounded [top_point 90v {0 0 277.44 42.4} 2.6 179.0 0.2 38.2]
+} -result {40.80 179.20}
+test top-point-mirror "v mirrors top to bottom inside the box" -body {
+    top_rounded [top_point v {0 2.4 95 92.1} 384.0 401.0 47.52 4.9]
+} -result {431.52 488.20}
+test top-point-unknown "an orientation Magic's table lacks is refused" -body {
+    top_point 45 {0 0 1 1} 0 0 0 0
+} -returnCodes error -result {no orientation '45'}
