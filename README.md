@@ -160,43 +160,76 @@ example), which the schematic gate does not have.
 ### The top
 
 layout/ccl_lpf3.tcl assembles the IP. It reads the blocks' GDS into Magic as read-only cells (the core,
-bias_gen, and tm_seq's routed GDS from the stock flow), places each at a typed position, takes every
-port's position from the block's label, and draws the IP's pins and the straps between them. Each strap's
-layer, width and track are typed in the script. The core sits above the small blocks. inp and vcm leave
-its left side for the IP's left edge, and its right side faces a 45 um gap that carries the trim, bias and
-out risers on Metal3 and both analog rails. The rails leave the core's TopMetal1 straps at their pins for
-the IP's right edge, and TopMetal2 risers in the gap take them down to bias_gen and tm_seq. bias_gen is
-mirrored below the core's right end so that its pins face the gap. tm_seq sits at the lower left, with
-rst_n, tm_en, tm_step and vddd on the bottom edge.
+bias_gen, test_mux, and tm_seq's routed GDS from the stock flow), places each at a typed position and
+orientation, takes every port's position from the block's label, and draws the IP's pins and the straps
+between them. Each strap's layer, width and track are typed in the script. The IP is 1166 x 521 um.
 
-tm_seq is placed in the drawn top rather than left as pins. Magic extracts the kit's stdcells from the
-routed GDS, and netgen matches them against build/logic/tm_seq.spice with the kit's stdcell SPICE, so the
-top's LVS covers the sequencer and the sel lines. test_mux has its place typed below the core (x from 140
-um), and its straps follow once its ports are drawn. Until then the top's LVS cannot match (doc/top.md).
+The core sits at the bottom. Its inp, vdda, vcm and vss pins on the top edge continue as TopMetal2 straps,
+each as wide as the core's own, straight up to the IP's pins on the top edge. test_mux and tm_seq form a
+row over the core's top edge, and the straps pass over test_mux, which draws no TopMetal2. bias_gen
+stands beside the core's left edge, reflected about its diagonal (Magic's 90v) so that its pins face
+down at the height of the core's bias pins. vbp, vcp, vbn and vcn drop from it and turn straight into the
+core's pins, and the trim lines and ibias run out to the IP's left edge below it. out continues on
+TopMetal1 to the IP's right edge.
 
-| path | metal, width | typical | high end | rule |
+test_mux keeps its ports on its left edge, which stands 10 um right of the core's x4 tap. x1, x4 and n2
+rise from their taps on 0.3 um Metal3 and enter test_mux's tracks on 0.4 um Metal4, n2 on both y3 and y4.
+x3 and x2 leave the right gap on 0.4 um Metal4 lanes under test_mux, 6 um apart, and rise beside the
+others. n1 climbs the gap beside bias_gen and out climbs beside the core's right edge, each to a Metal4
+lane to test_mux, out above test_mux so that it does not run beside the X lanes. tm_seq is mirrored top
+to bottom, so that its sel pins face test_mux and its labelled supply bars face up. The sel lines leave it
+on Metal3, drop on Metal5 and enter test_mux on Metal4. rst_n, tm_en, tm_step, test_x, test_y and vddd
+leave at the top edge.
+
+Above the row, TopMetal1 bands carry vss and vdda (8 um) from the core's straps to two TopMetal2 risers
+over bias_gen, and vddd (4 um) from the vddd strap to test_mux. test_mux's rails climb to the bands on
+1 um Metal5. tm_seq's ring is tapped at its labels, VDD on the outer TopMetal2 bar from the vddd strap
+and VSS on the inner bar from a TopMetal1 return to the vss band.
+
+The script writes build/layout/ccl_lpf3.paths for the wire script (`tclsh layout/wires.tcl
+build/layout/ccl_lpf3.gds build/layout/ccl_lpf3.paths`), one `path` record from each IP pin to its
+block pin and `length` records for the test straps. On commit b057802 it gives:
+
+| path | metal, width | typical | high end | limit |
 |---|---|---|---|---|
-| vcm, IP pin to the core's pin | Metal4, 6 um, 14 um long | 0.21 Ohm | 0.24 Ohm | 1 Ohm |
-| inp, IP pin to the core's pin | Metal4, 1.2 um, 14 um long | 1.03 Ohm | 1.20 Ohm | a few Ohm |
-| vdda_core, vss_core, IP pin to the core's pin | TopMetal1, 8 um, 45 um long | 0.10 Ohm | 0.12 Ohm | 0.5 Ohm |
-| vdda_bias, IP pin to bias_gen | TopMetal1, TopMetal2 riser 6 um, 42 Via4 | 1.76 Ohm | 2.83 Ohm | |
-| vss_bias, IP pin to bias_gen | TopMetal1, TopMetal2 riser 6 um, 42 Via4 | 1.83 Ohm | 2.89 Ohm | |
-| vss_seq, IP pin to tm_seq | TopMetal2 riser, TopMetal1 return 10 um, 1.1 mm | 3.50 Ohm | 4.93 Ohm | |
-| vddd_seq, IP pin to tm_seq | TopMetal2, 4 um | 0.05 Ohm | 0.06 Ohm | |
+| vcm, IP pin to the core's pin | TopMetal2, 5.8 um, 140 um long | 0.27 Ohm | 0.36 Ohm | 0.5 Ohm |
+| inp, IP pin to the core's pin | TopMetal2, 4.2 um, 140 um long | 0.37 Ohm | 0.50 Ohm | 1.5 Ohm |
+| vdda_core, vss_core, IP pin to the core's pin | TopMetal2, 10 um, 140 um long | 0.15 Ohm | 0.21 Ohm | 0.35 Ohm |
+| out, IP pin to the core's pin | TopMetal1, 4 um | 0.02 Ohm | 0.03 Ohm | |
+| vdda_bias, vss_bias | band, 4.8 um TopMetal2 riser, 2 um Metal4 | 4.18, 5.14 Ohm | 5.68, 6.80 Ohm | |
+| vddd_seq, vss_seq | 4 um TopMetal2, 6 um TopMetal1 return | 0.09, 1.13 Ohm | 0.12, 1.86 Ohm | |
+| vdda_mux, vss_mux, vddd_mux | band, 1 um Metal5 | 13.9, 13.1, 15.8 Ohm | 20.2, 19.2, 23.2 Ohm | |
 
-The script also writes build/layout/ccl_lpf3.paths for the wire script, one path a line from the IP's pin
-to the block's pin, as `path NAME GROUP CURRENT_A LAYER X Y LAYER X Y` in um of the top cell. GROUP is arm
-(vcm), series (inp) or rail (the other six). The figures above are the wire script's on that file
-(`tclsh layout/wires.tcl build/layout/ccl_lpf3.gds build/layout/ccl_lpf3.paths`, sheet and cut
-resistances from the kit's extraction file). For vcm, inp and the core's rails they agree with a count of
-squares by hand within 1 %. The 2 Ohm rail rule is for the conveyors. bias_gen draws 0.31 mA at most and
-the paths file gives tm_seq 1 mA, so their rails drop under 1 mV and 4 mV. The worst current density is 17 % of the
-kit's rule at 105 C (vdda_bias, on the 1.2 um Metal4 tap), and the core's 6 mA on TopMetal1 is 5 %.
+The straps at the core's top edge are single TopMetal2 shapes from pin to pin, so they need no cuts. The
+high-end vcm strap and the core's 0.37 Ohm stay well inside the 1 Ohm of each vcm return. bias_gen draws 0.31 mA at most and test_mux only leakage and the
+shifters' switching charge, so their supplies drop under 2 mV and well under 1 mV. The worst current
+density is 20 % of the kit's rule at 105 C (the bias supplies' 1 um drops at 0.4 mA), and the core's
+6 mA on its TopMetal2 straps is 4 %.
+
+| test strap | drawn length | metal |
+|---|---|---|
+| x1 | 46 um | 0.3 um Metal3, 0.4 um Metal4 |
+| x4 | 49 um | 0.3 um Metal3, 0.4 um Metal4 |
+| n2 (y3 and y4) | 71 um | 0.3 um Metal3, 0.4 um Metal4 |
+| x2 | 28 + 212 um | 0.3 um Metal3, 0.4 um Metal4 lane under test_mux |
+| x3 | 40 + 199 um | 0.3 um Metal3, 0.4 um Metal4 lane under test_mux |
+| n1 | about 705 um | 4 um TopMetal1 stub, 0.3 um Metal3, 0.4 um Metal4 |
+| out | about 1005 um | 0.3 um Metal3, 0.4 um Metal4 |
+
+The X and n2 lengths are the wire script's `length` records, the lanes under test_mux (x2_under,
+x3_under) and the rest left of it, with the 0.4 um pads of their cuts. n1 and out are summed from the
+script's coordinates, since no window holds their straps without the core's own wiring. A flat
+capacitance extraction in Magic (`flatten`, `extract all`, `ext2spice cthresh 0`) of the top, the core and
+test_mux on commit b057802, outside make, puts the top's straps at 3.3, 14.7, 14.4 and 3.3 fF on x1 to
+x4 and 4.5 fF on n2. Of x2's and x3's, 2.3 fF each is coupling between their lanes. The straps add 46 fF
+on n1 and 65 fF on out, 1.7 % and 2.5 % of Cn. The bank base capacitors make up only for the core's own
+wiring, and the benches of signoff/lpf3.toml take the core alone, so this load is not yet in any bench.
 
 `make top` builds build/layout/ccl_lpf3.gds, runs the kit's KLayout DRC on one thread (density left out,
 as for the blocks), extracts the top in Magic and compares it with netgen against spice/ccl_lpf3.spice,
-the leaves, the routed tm_seq and the kit's stdcells, and writes the result to doc/top.md. It takes under
-2 minutes, but it stays outside CI until its LVS matches.
+the leaves, the routed tm_seq and the kit's stdcells, and writes the result to doc/top.md. On commit
+b057802 it found no DRC error and a unique LVS match in 104 s (85 s of it DRC). `make test` runs the same
+check with its report in build/top/report.md, so CI checks the top on every commit.
 
 ![ccl_lpf3 layout](doc/ccl_lpf3_layout.png)
 
@@ -252,11 +285,12 @@ make records  # model bench at the three corners, fitted parameters and model re
 make curves   # trim table, magnitude and corner against temperature of the extracted core, into doc/data
 make plots    # the datasheet's plots from doc/data (gnuplot)
 make between  # trim search at 35 process points between the corners, each at three rsil sheet values, into doc/between.md
-make top      # the assembled IP, its DRC and LVS, into doc/top.md
+make top      # the assembled IP, its DRC and LVS, into doc/top.md (also run by make test)
 make area     # sizes of the drawn blocks and of the IP from the top's GDS
 ```
 
-CI builds the netlists, the logic and the layout and then runs `make test`. It leaves out the typical
+CI builds the netlists, the logic and the layout and then runs `make test`, which also draws the top
+and checks its DRC and LVS. It leaves out the typical
 func run of `make`, because `signoff run` repeats it. records, curves, plots, between and crossings are
 long runs outside CI, and their results are committed with the commit they ran on.
 

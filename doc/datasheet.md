@@ -167,16 +167,16 @@ the ideal 2/(2 pi 60 MHz) = 5.3 ns.
 
 | block | size | area |
 |---|---|---|
-| ccl3_core, drawn | 1141.5 x 332.3 um | 0.3794 mm2 |
+| ccl3_core, drawn | 1109.9 x 381.1 um | 0.4230 mm2 |
 | bias_gen, drawn | 277.4 x 42.4 um | 0.0118 mm2 |
+| test_mux, drawn | 545.1 x 83.5 um | 0.0455 mm2 |
 | tm_seq, placed and routed | 95.0 x 89.7 um | 0.0085 mm2 |
-| test_mux | not drawn yet | |
-| ccl_lpf3, the whole IP | 1200.0 x 476.3 um | 0.5716 mm2 |
+| ccl_lpf3, the whole IP | 1166.0 x 521.0 um | 0.6075 mm2 |
 
 The sizes are the bounding boxes of the cells in build/layout/ccl_lpf3.gds, which holds every drawn block,
-as `make area` (layout/area.tcl in Magic) prints them on commit b49635e. Inside its block, tm_seq has
-357 um2 of cells in a 59.5 x 56.7 um core (`make logic` on commit e6e3388, the last that changed the flow's
-inputs).
+as `make area` (layout/area.tcl in Magic) prints them on commit b057802. tm_seq's box is its power ring.
+The blocks fill 0.4888 mm2 of the IP. Inside its block, tm_seq has 357 um2 of cells in a 59.5 x 56.7 um
+core (`make logic` on commit e6e3388, the last that changed the flow's inputs).
 
 ## Current and noise
 

@@ -1,41 +1,28 @@
 # ccl_lpf3 top: DRC and LVS
 
-`make top` drew build/layout/ccl_lpf3.gds with layout/ccl_lpf3.tcl and checked it on commit b9fa7a8.
-The drawn top holds ccl3_core, bias_gen, tm_seq.
+`make top` drew build/layout/ccl_lpf3.gds with layout/ccl_lpf3.tcl and checked it on commit b057802.
+The drawn top holds ccl3_core, bias_gen, test_mux, tm_seq.
 This file is written by layout/top.tcl and is replaced by every run.
 
 | check | result | time |
 |---|---|---|
 | DRC, kit KLayout deck | 0 errors | 85 s |
-| extraction, Magic | done | 17 s |
-| LVS, netgen against spice/ccl_lpf3.spice | mismatch (Top level cell failed pin matching.) | 0 s |
+| extraction, Magic | done | 19 s |
+| LVS, netgen against spice/ccl_lpf3.spice | match | 0 s |
 
-The three steps took 102 s in all.
-
-test_mux is not drawn yet (no build/layout/test_mux.gds), so the schematic's xmux, its
-test_x and test_y pins and the sel lines have no drawn counterpart, and LVS cannot match.
-With xmux left out of the schematic (build/top/ccl_lpf3.schematic.nomux.spice), the netlists match uniquely, with port errors only on test_x and test_y, which test_mux alone connects.
+The three steps took 104 s in all.
 
 Devices extracted from the drawn top, with 126 shorted dummies left out before LVS:
 
 | device | count |
 |---|---|
-| sg13_hv_nmos | 450 |
-| cap_cmim | 49 |
-| sg13_hv_pmos | 398 |
-| sg13_lv_nmos | 110 |
-| sg13_lv_pmos | 110 |
+| sg13_hv_nmos | 490 |
+| cap_cmim | 57 |
+| sg13_hv_pmos | 418 |
+| sg13_lv_nmos | 114 |
+| sg13_lv_pmos | 114 |
 | rppd | 18 |
 | rsil | 4 |
-
-netgen's summary:
-
-```
-Number of devices: 352 **Mismatch**        |Number of devices: 412 **Mismatch**        
-Number of nets: 200 **Mismatch**           |Number of nets: 222 **Mismatch**           
-Netlists do not match.
-Final result: Top level cell failed pin matching.
-```
 
 ## Commands
 
