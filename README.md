@@ -188,7 +188,7 @@ and VSS on the inner bar from a TopMetal1 return to the vss band.
 
 The script writes build/layout/ccl_lpf3.paths for the wire script (`tclsh layout/wires.tcl
 build/layout/ccl_lpf3.gds build/layout/ccl_lpf3.paths`), one `path` record from each IP pin to its
-block pin and `length` records for the test straps. On commit b057802 it gives:
+block pin and `length` records for the test straps. On commit 968ba64 it gives:
 
 | path | metal, width | typical | high end | limit |
 |---|---|---|---|---|
@@ -201,7 +201,9 @@ block pin and `length` records for the test straps. On commit b057802 it gives:
 | vdda_mux, vss_mux, vddd_mux | band, 1 um Metal5 | 13.9, 13.1, 15.8 Ohm | 20.2, 19.2, 23.2 Ohm | |
 
 The straps at the core's top edge are single TopMetal2 shapes from pin to pin, so they need no cuts. The
-high-end vcm strap and the core's 0.37 Ohm stay well inside the 1 Ohm of each vcm return. bias_gen draws 0.31 mA at most and test_mux only leakage and the
+high-end vcm strap and the core's 0.37 Ohm stay well inside the 1 Ohm of each vcm return. The rppd lengths
+were shortened for the previous top's straps (inp 1.03 Ohm, vcm 0.21 Ohm), so R_S now has 0.66 Ohm less
+wire than it was drawn for and each vcm return 0.06 Ohm more. `make wired` has not been run on this top. bias_gen draws 0.31 mA at most and test_mux only leakage and the
 shifters' switching charge, so their supplies drop under 2 mV and well under 1 mV. The worst current
 density is 20 % of the kit's rule at 105 C (the bias supplies' 1 um drops at 0.4 mA), and the core's
 6 mA on its TopMetal2 straps is 4 %.
@@ -220,7 +222,7 @@ The X and n2 lengths are the wire script's `length` records, the lanes under tes
 x3_under) and the rest left of it, with the 0.4 um pads of their cuts. n1 and out are summed from the
 script's coordinates, since no window holds their straps without the core's own wiring. A flat
 capacitance extraction in Magic (`flatten`, `extract all`, `ext2spice cthresh 0`) of the top, the core and
-test_mux on commit b057802, outside make, puts the top's straps at 3.3, 14.7, 14.4 and 3.3 fF on x1 to
+test_mux on commit 968ba64, outside make, puts the top's straps at 3.3, 14.7, 14.4 and 3.3 fF on x1 to
 x4 and 4.5 fF on n2. Of x2's and x3's, 2.3 fF each is coupling between their lanes. The straps add 46 fF
 on n1 and 65 fF on out, 1.7 % and 2.5 % of Cn. The bank base capacitors make up only for the core's own
 wiring, and the benches of signoff/lpf3.toml take the core alone, so this load is not yet in any bench.
@@ -228,7 +230,7 @@ wiring, and the benches of signoff/lpf3.toml take the core alone, so this load i
 `make top` builds build/layout/ccl_lpf3.gds, runs the kit's KLayout DRC on one thread (density left out,
 as for the blocks), extracts the top in Magic and compares it with netgen against spice/ccl_lpf3.spice,
 the leaves, the routed tm_seq and the kit's stdcells, and writes the result to doc/top.md. On commit
-b057802 it found no DRC error and a unique LVS match in 104 s (85 s of it DRC). `make test` runs the same
+968ba64 it found no DRC error and a unique LVS match in 112 s (92 s of it DRC). `make test` runs the same
 check with its report in build/top/report.md, so CI checks the top on every commit.
 
 ![ccl_lpf3 layout](doc/ccl_lpf3_layout.png)

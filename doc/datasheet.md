@@ -174,7 +174,7 @@ the ideal 2/(2 pi 60 MHz) = 5.3 ns.
 | ccl_lpf3, the whole IP | 1166.0 x 521.0 um | 0.6075 mm2 |
 
 The sizes are the bounding boxes of the cells in build/layout/ccl_lpf3.gds, which holds every drawn block,
-as `make area` (layout/area.tcl in Magic) prints them on commit b057802. tm_seq's box is its power ring.
+as `make area` (layout/area.tcl in Magic) prints them on commit 968ba64. tm_seq's box is its power ring.
 The blocks fill 0.4888 mm2 of the IP. Inside its block, tm_seq has 357 um2 of cells in a 59.5 x 56.7 um
 core (`make logic` on commit e6e3388, the last that changed the flow's inputs).
 
