@@ -264,7 +264,7 @@ the model and document findings follow with their own work.
    * - R26
      - Wire resistance sat outside the corner budget, and the trim hid it at the sign-off points.
      - serious
-     - Each rppd is drawn shorter by the wire measured on its path (R_S 9.6, R_L 8.1, Ra 8.3, Rb 11.7
+     - Each rppd is drawn shorter by the wire measured on its path (R_S 8.9, R_L 8.1, Ra 8.3, Rb 11.7
        Ohm, with the top's inp and vcm straps). make wired runs the trim bench with every measured wire
        in series at metal's +3500 ppm/K and compares the corner with the CI run's at every corner end.
      - make wired (doc/wired.md); tests/test_trim.tcl (wires list)

@@ -194,12 +194,12 @@ proc draw_resistors {} {
 
     # column r1 r2 w l, rppd row
     # Each rppd is drawn shorter than its 15.16 or 13.75 um by the wire on its path, at 65 Ohm/um, from
-    # the wires bench on this core: R_S 9.6 Ohm (inp and n1, with the top's inp strap), R_L 8.1 Ohm (out
+    # the wires bench on this core: R_S 8.9 Ohm (inp and n1, with the top's inp strap), R_L 8.1 Ohm (out
     # and its vcm arm), Ra 8.3 Ohm and Rb 11.7 Ohm (X path, link, vcm arm and the top's vcm strap), the
     # pairs taking their mean so that they stay alike.
     set rppd {
         dummy_left  0 vss vss 4 15.16
-        rs          1 n1  inp 4 15.01
+        rs          1 n1  inp 4 15.02
         rb4         2 x4  nb4 4 13.575
         ra1         3 x1  na1 4 13.625
         ra2         4 x2  na2 4 13.625
@@ -478,9 +478,9 @@ proc draw_banks {} {
         {M2 n 128 0.45 16 4 bot2 trim2 vss vss}
     }
     set result {}
-    dict set result cap_bank1 [draw_bank cap_bank1 $unit {32.01 32.01} $corners $small_switches {M0 M1 M2.1 M2.2} 4.25]
+    dict set result cap_bank1 [draw_bank cap_bank1 $unit {31.53 31.53} $corners $small_switches {M0 M1 M2.1 M2.2} 4.25]
     dict set result cap_bank2 [draw_bank cap_bank2 $unit {46.055 46.055} $middle $large_switches {M0 M1.1 M1.2 M2.1 M2.2 M2.3 M2.4} 80.75]
-    dict set result cap_bank3 [draw_bank cap_bank3 $unit {19.35 19.35} $corners $small_switches {M0 M1 M2.1 M2.2} 4.25]
+    dict set result cap_bank3 [draw_bank cap_bank3 $unit {18.2 18.2} $corners $small_switches {M0 M1 M2.1 M2.2} 4.25]
     return $result
 }
 

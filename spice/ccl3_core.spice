@@ -6,7 +6,7 @@
 * 1 kOhm with their wires, 60 um2 each so their mismatch stays a small part of the corner spread. Each
 * rppd here and below is shorter than 1 kOhm by the wire resistance that the wires bench measures on
 * its path (the lengths are those of layout/ccl3_core.tcl, where the figures are given).
-xrs inp n1 vss rppd w=4u l=15.01u b=0 m=1
+xrs inp n1 vss rppd w=4u l=15.02u b=0 m=1
 xrl out vcm vss rppd w=4u l=15.035u b=0 m=1
 
 * CONVEYOR X RESISTORS

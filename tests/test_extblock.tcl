@@ -3,6 +3,12 @@ namespace import ::tcltest::test
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 
+# Run alone, the scratch files still go under build/
+if {[info script] eq $::argv0} {
+    file mkdir [file join $root build tests]
+    tcltest::configure -tmpdir [file join $root build tests]
+}
+
 # A GDS of two cells, each with one SalBlock box: rppd_unit and others
 proc extblock_record {type {format {}} args} {
     set data [binary format $format {*}$args]

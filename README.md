@@ -96,7 +96,7 @@ their last current-carrying drop. The device sizes of each leaf sit in one table
 bank unit and base sizes in draw_banks.
 
 Each rppd is drawn shorter than its 1 kOhm share by the wire measured on its path, at 65 Ohm/um of rppd
-w=4u: R_S by 9.6 Ohm (inp, n1 to C1 and the top's inp strap), R_L by 8.1 Ohm, Ra by 8.3 Ohm and Rb by
+w=4u: R_S by 8.9 Ohm (inp, n1 to C1 and the top's inp strap), R_L by 8.1 Ohm, Ra by 8.3 Ohm and Rb by
 11.7 Ohm (X path, link, vcm arm and the top's vcm strap). spice/ccl3_core.spice carries the drawn lengths.
 `make wired` checks the result: it runs the trim bench at each corner with and without every measured wire
 in series (doc/wired.md).
@@ -201,9 +201,9 @@ block pin and `length` records for the test straps. On commit 968ba64 it gives:
 | vdda_mux, vss_mux, vddd_mux | band, 1 um Metal5 | 13.9, 13.1, 15.8 Ohm | 20.2, 19.2, 23.2 Ohm | |
 
 The straps at the core's top edge are single TopMetal2 shapes from pin to pin, so they need no cuts. The
-high-end vcm strap and the core's 0.37 Ohm stay well inside the 1 Ohm of each vcm return. The rppd lengths
-were shortened for the previous top's straps (inp 1.03 Ohm, vcm 0.21 Ohm), so R_S now has 0.66 Ohm less
-wire than it was drawn for and each vcm return 0.06 Ohm more. `make wired` has not been run on this top. bias_gen draws 0.31 mA at most and test_mux only leakage and the
+high-end vcm strap and the core's 0.37 Ohm stay well inside the 1 Ohm of each vcm return. R_S is drawn for
+this inp strap (0.37 Ohm), and Ra, Rb and R_L for the vcm strap of the previous top (0.21 Ohm, 0.06 Ohm
+less than this one). bias_gen draws 0.31 mA at most and test_mux only leakage and the
 shifters' switching charge, so their supplies drop under 2 mV and well under 1 mV. The worst current
 density is 20 % of the kit's rule at 105 C (the bias supplies' 1 um drops at 0.4 mA), and the core's
 6 mA on its TopMetal2 straps is 4 %.
@@ -224,8 +224,9 @@ script's coordinates, since no window holds their straps without the core's own 
 capacitance extraction in Magic (`flatten`, `extract all`, `ext2spice cthresh 0`) of the top, the core and
 test_mux on commit 968ba64, outside make, puts the top's straps at 3.3, 14.7, 14.4 and 3.3 fF on x1 to
 x4 and 4.5 fF on n2. Of x2's and x3's, 2.3 fF each is coupling between their lanes. The straps add 46 fF
-on n1 and 65 fF on out, 1.7 % and 2.5 % of Cn. The bank base capacitors make up only for the core's own
-wiring, and the benches of signoff/lpf3.toml take the core alone, so this load is not yet in any bench.
+on n1 and 65 fF on out, 1.7 % and 2.5 % of Cn. spice/ccl_lpf3.spice carries these loads, so every bench
+of signoff/lpf3.toml sees them, and the C1 and C3 banks' fixed capacitors shrink by n1's and out's share
+(31.53 and 18.2 um square).
 
 `make top` builds build/layout/ccl_lpf3.gds, runs the kit's KLayout DRC on one thread (density left out,
 as for the blocks), extracts the top in Magic and compares it with netgen against spice/ccl_lpf3.spice,
