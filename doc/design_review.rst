@@ -240,7 +240,7 @@ the model and document findings follow with their own work.
      - rsil has its own process axis (6.02 to 7.98 Ohm/sq, drawn apart from rppd), which moves the corner
        when Ra and Rb carry an rsil part.
      - minor
-     - Ra and Rb carry 9.1 % of rsil, set from the drift measured on the reworked core and checked at
+     - Ra and Rb carry 9.3 % of rsil, set from the drift measured on the reworked core and checked at
        every corner (doc/failures/ladder-drift.md). make between sweeps rsh_rsil at 6.02, 7.0 and 7.98 Ohm/sq.
      - row trim_drift at every corner end; make between (doc/between.md)
    * - R34

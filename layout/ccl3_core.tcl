@@ -193,28 +193,28 @@ proc draw_resistors {} {
     set y_sil -18.0
 
     # column r1 r2 w l, rppd row
-    # Each rppd is drawn shorter than its 15.16 or 13.75 um by the wire on its path, at 65 Ohm/um, from
+    # Each rppd is drawn shorter than its 15.16 or 13.72 um by the wire on its path, at 65 Ohm/um, from
     # the wires bench on this core: R_S 8.9 Ohm (inp and n1, with the top's inp strap), R_L 8.1 Ohm (out
     # and its vcm arm), Ra 8.3 Ohm and Rb 11.7 Ohm (X path, link, vcm arm and the top's vcm strap), the
     # pairs taking their mean so that they stay alike.
     set rppd {
         dummy_left  0 vss vss 4 15.16
         rs          1 n1  inp 4 15.02
-        rb4         2 x4  nb4 4 13.575
-        ra1         3 x1  na1 4 13.625
-        ra2         4 x2  na2 4 13.625
-        rb3         5 x3  nb3 4 13.575
+        rb4         2 x4  nb4 4 13.54
+        ra1         3 x1  na1 4 13.595
+        ra2         4 x2  na2 4 13.595
+        rb3         5 x3  nb3 4 13.54
         rl          6 out vcm 4 15.035
         dummy_right 7 vss vss 4 15.16
     }
     # column r1 r2 w l, rsil row
     set rsil {
-        dummy_sil_left  0 vss vss 1 11.97
-        sb4             2 nb4 vcm 1 11.97
-        sa1             3 na1 vcm 1 11.97
-        sa2             4 na2 vcm 1 11.97
-        sb3             5 nb3 vcm 1 11.97
-        dummy_sil_right 7 vss vss 1 11.97
+        dummy_sil_left  0 vss vss 1 12.25
+        sb4             2 nb4 vcm 1 12.25
+        sa1             3 na1 vcm 1 12.25
+        sa2             4 na2 vcm 1 12.25
+        sb3             5 nb3 vcm 1 12.25
+        dummy_sil_right 7 vss vss 1 12.25
     }
     set x_edge_left -4.5
     set x_edge_right [expr {7 * $pitch + 8.0}]
@@ -478,9 +478,9 @@ proc draw_banks {} {
         {M2 n 128 0.45 16 4 bot2 trim2 vss vss}
     }
     set result {}
-    dict set result cap_bank1 [draw_bank cap_bank1 $unit {31.53 31.53} $corners $small_switches {M0 M1 M2.1 M2.2} 4.25]
-    dict set result cap_bank2 [draw_bank cap_bank2 $unit {46.055 46.055} $middle $large_switches {M0 M1.1 M1.2 M2.1 M2.2 M2.3 M2.4} 80.75]
-    dict set result cap_bank3 [draw_bank cap_bank3 $unit {18.2 18.2} $corners $small_switches {M0 M1 M2.1 M2.2} 4.25]
+    dict set result cap_bank1 [draw_bank cap_bank1 $unit {31.085 31.085} $corners $small_switches {M0 M1 M2.1 M2.2} 4.25]
+    dict set result cap_bank2 [draw_bank cap_bank2 $unit {45.45 45.45} $middle $large_switches {M0 M1.1 M1.2 M2.1 M2.2 M2.3 M2.4} 80.75]
+    dict set result cap_bank3 [draw_bank cap_bank3 $unit {17.43 17.43} $corners $small_switches {M0 M1 M2.1 M2.2} 4.25]
     return $result
 }
 

@@ -6,7 +6,7 @@ S {}
 E {}
 T {Typed out by xschem/cap_banks.tcl} -200 -280 0 0 0.2 0.2 {}
 T {FIXED PART} -60 -220 0 0 0.3 0.3 {}
-T {46.055 um square, 3.189 pF: 0.7 Cn less 0.423 pF at n2 (Cz of u1 and u2, Cy of u3 and u4, two off gates, wire) and fourteen off residuals} -60 -190 0 0 0.2 0.2 {}
+T {45.45 um square, 3.106 pF: 0.7 Cn less 0.423 pF at n2 (Cz of u1 and u2, Cy of u3 and u4, two off gates, wire) and fourteen off residuals, less 1.5 % of the node at code 4 to centre the corners on their codes} -60 -190 0 0 0.2 0.2 {}
 T {SWITCHED UNITS} 200 -220 0 0 0.3 0.3 {}
 T {two 12.47 um cells of 235.2 fF per 455 fF unit, the same cell as in the C1 and C3 banks} 200 -190 0 0 0.2 0.2 {}
 T {16 um of switch per cell: 88 ohm, 0.45 deg at 60 MHz, 8 fF drain} 200 -160 0 0 0.2 0.2 {}
@@ -17,8 +17,8 @@ C {ipin.sym} 1100 150 0 0 {name=p4 lab=trim2}
 C {iopin.sym} -200 240 0 1 {name=p5 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C0
 model=cap_cmim
-w=46.055e-6
-l=46.055e-6
+w=45.45e-6
+l=45.45e-6
 m=1
 spiceprefix=X}
 N 0 -80 0 -30 {}

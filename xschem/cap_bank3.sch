@@ -6,7 +6,7 @@ S {}
 E {}
 T {Typed out by xschem/cap_banks.tcl} -200 -280 0 0 0.2 0.2 {}
 T {FIXED PART} -60 -220 0 0 0.3 0.3 {}
-T {18.2 um square, 0.500 pF: 0.7 Cn less the 1 pF next stage, 0.305 pF at out (Cy of u2, Cz of u3, one off gate, wire) and seven off residuals} -60 -190 0 0 0.2 0.2 {}
+T {17.43 um square, 0.459 pF: 0.7 Cn less the 1 pF next stage, 0.305 pF at out (Cy of u2, Cz of u3, one off gate, wire) and seven off residuals, less 1.5 % of the node at code 4 to centre the corners on their codes} -60 -190 0 0 0.2 0.2 {}
 T {SWITCHED UNITS} 200 -220 0 0 0.3 0.3 {}
 T {12.47 um cells of 235.2 fF: on minus off is one 227.5 fF unit (0.0857 Cn), since an off cell keeps 7.4 fF through the switch drain} 200 -190 0 0 0.2 0.2 {}
 T {16 um of switch per cell: 88 ohm, 0.45 deg at 60 MHz, 8 fF drain} 200 -160 0 0 0.2 0.2 {}
@@ -17,8 +17,8 @@ C {ipin.sym} 800 150 0 0 {name=p4 lab=trim2}
 C {iopin.sym} -200 240 0 1 {name=p5 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C0
 model=cap_cmim
-w=18.2e-6
-l=18.2e-6
+w=17.43e-6
+l=17.43e-6
 m=1
 spiceprefix=X}
 N 0 -80 0 -30 {}

@@ -9,15 +9,15 @@ set here [file dirname [file normalize [info script]]]
 set unit_note {12.47 um cells of 235.2 fF: on minus off is one 227.5 fF unit (0.0857 Cn), since an off cell keeps 7.4 fF through the switch drain}
 set switch_note {16 um of switch per cell: 88 ohm, 0.45 deg at 60 MHz, 8 fF drain}
 set banks [list \
-    [list cap_bank1 31.53 \
-        {31.53 um square, 1.496 pF: 0.7 Cn less 0.309 pF at n1 (Cy of u1, Cz of u4, one off gate, wire) and seven off residuals} \
+    [list cap_bank1 31.085 \
+        {31.085 um square, 1.455 pF: 0.7 Cn less 0.309 pF at n1 (Cy of u1, Cz of u4, one off gate, wire) and seven off residuals, less 1.5 % of the node at code 4 to centre the corners on their codes} \
         [list $unit_note $switch_note] {{1 16 2} {2 32 4} {4 64 8}}] \
-    [list cap_bank2 46.055 \
-        {46.055 um square, 3.189 pF: 0.7 Cn less 0.423 pF at n2 (Cz of u1 and u2, Cy of u3 and u4, two off gates, wire) and fourteen off residuals} \
+    [list cap_bank2 45.45 \
+        {45.45 um square, 3.106 pF: 0.7 Cn less 0.423 pF at n2 (Cz of u1 and u2, Cy of u3 and u4, two off gates, wire) and fourteen off residuals, less 1.5 % of the node at code 4 to centre the corners on their codes} \
         [list {two 12.47 um cells of 235.2 fF per 455 fF unit, the same cell as in the C1 and C3 banks} $switch_note] \
         {{2 32 4} {4 64 8} {8 128 16}}] \
-    [list cap_bank3 18.2 \
-        {18.2 um square, 0.500 pF: 0.7 Cn less the 1 pF next stage, 0.305 pF at out (Cy of u2, Cz of u3, one off gate, wire) and seven off residuals} \
+    [list cap_bank3 17.43 \
+        {17.43 um square, 0.459 pF: 0.7 Cn less the 1 pF next stage, 0.305 pF at out (Cy of u2, Cz of u3, one off gate, wire) and seven off residuals, less 1.5 % of the node at code 4 to centre the corners on their codes} \
         [list $unit_note $switch_note] {{1 16 2} {2 32 4} {4 64 8}}] \
 ]
 

@@ -58,7 +58,7 @@ table, spice/trim_table.spice, types the code of each process corner once (typic
 every deck that runs the ladder at a fixed code takes its corner's code from it through corner_id. The
 trim bench prints its search's distance from the table (row trim_code).
 
-Ra and Rb are 1 kOhm, each an rppd with a 91 Ohm rsil part towards vcm. rsil's temperature coefficient
+Ra and Rb are 1 kOhm, each an rppd with a 93 Ohm rsil part towards vcm. rsil's temperature coefficient
 cancels the corner's drift from the conveyors' lag (doc/failures/ladder-drift.md).
 
 ## Layout
@@ -226,7 +226,7 @@ test_mux on commit 968ba64, outside make, puts the top's straps at 3.3, 14.7, 14
 x4 and 4.5 fF on n2. Of x2's and x3's, 2.3 fF each is coupling between their lanes. The straps add 46 fF
 on n1 and 65 fF on out, 1.7 % and 2.5 % of Cn. spice/ccl_lpf3.spice carries these loads, so every bench
 of signoff/lpf3.toml sees them, and the C1 and C3 banks' fixed capacitors shrink by n1's and out's share
-(31.53 and 18.2 um square).
+(README, Layout, and doc/failures/core-wire-capacitance.md).
 
 `make top` builds build/layout/ccl_lpf3.gds, runs the kit's KLayout DRC on one thread (density left out,
 as for the blocks), extracts the top in Magic and compares it with netgen against spice/ccl_lpf3.spice,

@@ -6,6 +6,8 @@
 
 **Fix**: the fixed capacitor of each bank shrinks by the added wiring (C1 32.95 to 32.01 um square, C2 46.905 to 46.055, C3 20.795 to 19.35, in xschem/cap_banks.tcl and layout/ccl3_core.tcl). The corners returned to codes 4, 2 and 7 with every trim row met (build/me-trim3-*). The X nodes kept about 40 fF more than before, which raised the slow drift (ladder-drift.md).
 
+The drawn top then added 46 fF at n1 and 65 fF at out with its straps to test_mux and the out pin, which spice/ccl_lpf3.spice now carries, and C1 and C3 gave that back too. With every load in place the corners sat 1.5 to 2.5 % under the search target at their codes, and the slow corner's 30 MHz droop came to -0.495 dB against -0.5 dB (build/me-trim5-slow). Each fixed capacitor therefore sits a further 1.5 % of its node at code 4 lower, which is inside the plan's 2 % for the whole node: C1 31.085 um square, C2 45.45 and C3 17.43.
+
 ## Shorts while sizing the straps
 
 Two shorts reached LVS while the risers were moved next to the block edges. The resistor block's vss stub crossed the Via3 arrays of the X and n2 risers at the upper conveyor's port heights, and the 4 um tall cut arrays of the supply risers reached the y port stubs that pass them. Each showed as all ports shorted in `signoff run signoff/ccl3_core.toml`. The resistor block's vss now meets the vss strap where the strap passes over it, and the supply arrays are 3.2 um tall on Metal4 with their upper cuts on a taller area, since only Metal4 has neighbours at a port.
