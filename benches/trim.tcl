@@ -31,20 +31,36 @@ set sweep_points 401
 set typed 0
 set ends {}
 set wires {}
-if {[llength $argv] == 1 && [lindex $argv 0] eq "--table"} {
-    set typed 1
-} elseif {[llength $argv] == 2 && [lindex $argv 0] eq "--ends"} {
-    if {[catch {trim::parse_ends [lindex $argv 1]} ends]} {
-        puts stderr "trim: --ends: $ends"
-        exit 2
+set usage "trim: usage: trim.tcl ?--table | ?--wires FILE? ?--ends TEMP/VDD/VDD_LO,...??"
+set options $argv
+while {[llength $options]} {
+    set options [lassign $options option]
+    switch -- $option {
+        --table {
+            set typed 1
+        }
+        --ends {
+            if {![llength $options] || [catch {trim::parse_ends [lindex $options 0]} ends]} {
+                puts stderr "trim: --ends: $ends"
+                exit 2
+            }
+            set options [lrange $options 1 end]
+        }
+        --wires {
+            if {![llength $options] || [catch {trim::read_wires [read_file [lindex $options 0]]} wires]} {
+                puts stderr "trim: --wires: $wires"
+                exit 2
+            }
+            set options [lrange $options 1 end]
+        }
+        default {
+            puts stderr $usage
+            exit 2
+        }
     }
-} elseif {[llength $argv] == 2 && [lindex $argv 0] eq "--wires"} {
-    if {[catch {trim::read_wires [read_file [lindex $argv 1]]} wires]} {
-        puts stderr "trim: --wires: $wires"
-        exit 2
-    }
-} elseif {$argv ne {}} {
-    puts stderr "trim: usage: trim.tcl ?--table | --ends TEMP/VDD/VDD_LO,... | --wires FILE?"
+}
+if {$typed && ($ends ne {} || $wires ne {})} {
+    puts stderr $usage
     exit 2
 }
 

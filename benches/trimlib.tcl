@@ -344,7 +344,7 @@ proc trim::corner_code {table corner_id} {
 # WIRES IN SERIES
 # A wires list has one line per resistor, "NET_A NET_B END OHMS": the rppd or rsil of ccl3_core between
 # NET_A and NET_B gets a wire of OHMS at its END. The wire takes metal's +3500 ppm/K, the coefficient of
-# the kit's parasitic metal model.
+# the kit's parasitic metal model. A line "NET_A NET_B length UM" draws that resistor UM long instead.
 proc trim::read_wires {text} {
     set wires {}
     set number 0
@@ -359,6 +359,13 @@ proc trim::read_wires {text} {
             error "line $number: '$line' is not NET_A NET_B END OHMS"
         }
         lassign $words a b end ohms
+        if {$end eq "length"} {
+            if {![string is double -strict $ohms] || $ohms <= 0 || $ohms > 100} {
+                error "line $number: '$ohms' is not a length in um"
+            }
+            lappend wires [list $a $b length $ohms]
+            continue
+        }
         if {$end ni [list $a $b]} {
             error "line $number: $end is neither end of the resistor between $a and $b"
         }
@@ -408,6 +415,14 @@ proc trim::insert_wires {netlist wires} {
         }
         set at [lindex $matches 0]
         set words [regexp -all -inline {\S+} [lindex $lines $at]]
+        if {$end eq "length"} {
+            set line [lindex $lines $at]
+            if {![regsub -nocase {(\s)l=\S+} $line "\\1l=${ohms}u" line]} {
+                error "the resistor between $a and $b has no length"
+            }
+            lset lines $at $line
+            continue
+        }
         set node ${end}_wire[incr count]
         set position [expr {[lindex $words 1] eq $end ? 1 : 2}]
         lset lines $at [join [lreplace $words $position $position $node]]

@@ -427,6 +427,16 @@ rwire2 inp_wire2 inp 9.6 tc1=3.5e-3
 .ends
 "
 
+test wires-length "a length line redraws the resistor between two nets" -body {
+    trim::insert_wires $wired_core [trim::read_wires "na1 x1 length 13.72\n"]
+} -result ".subckt ccl3_core inp out vcm x1 vss
+X1 na1 x1 vss rppd l=13.72u w=4u
+X2 vcm na1 vss rsil l=11.97u w=1u
+X3 inp n1 vss rppd l=15.01u w=4u
+Cw1 x1 vss 1f
+.ends
+"
+
 test wires-no-resistor "nets with no resistor between them fail" -body {
     trim::insert_wires $wired_core [trim::read_wires "x1 vcm vcm 8.3\n"]
 } -returnCodes error -result "0 resistors of ccl3_core lie between x1 and vcm, not one"

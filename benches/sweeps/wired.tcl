@@ -44,25 +44,41 @@ foreach {name nets parts} $resistors {
     lappend wire_rows [format "| %s | %s | %.2f |" $name [join [lmap part $parts {format %.2f $part}] " + "] $total]
 }
 set wires [file join $folder wires.txt]
-sweep::write sweeps/wired/wires.txt 0 "[join $lines \n]\n"
+sweep::write wired/wires.txt 0 "[join $lines \n]\n"
 trim::read_wires [sweep::read_file $wires]
 
-# RUNS
-set config [file join $folder wired.toml]
-set channel [open $config w]
-puts $channel "include = \"signoff/lpf3.toml\""
-puts $channel "name = \"wired\""
-puts $channel {}
-puts $channel {[[bench]]}
-puts $channel {name = "trim_wired"}
-puts $channel "command = \"tclsh benches/trim.tcl --wires $wires\""
-puts $channel {cell = ["ccl3_core", "ccii_pos", "ccii_neg", "bias_gen", "cap_bank1", "cap_bank2", "cap_bank3", "tgate", "lvl_shift", "test_mux"]}
-close $channel
+# THE DESIGN WITHOUT WIRES
+# The same core with each rppd at its full length (1 kOhm for R_S and R_L, 907 Ohm for Ra and Rb), as if
+# its wires had no resistance: what the drawn rppd and their measured wires stand in for
+set design [file join $folder design.txt]
+sweep::write wired/design.txt 0 [join {
+    "inp n1 length 15.16" "out vcm length 15.16" "x1 na1 length 13.72" "x2 na2 length 13.72"
+    "x3 nb3 length 13.72" "x4 nb4 length 13.72" {}} \n]
+trim::read_wires [sweep::read_file $design]
 
+# RUNS
+# One configuration a corner, so that every run has its own run folder under build/signoff. Each run
+# searches the code at 27 C and 3.3 V and holds it at the four temperature and supply ends.
 set corners {typical slow fast}
+set ends {0/3.0 0/3.6 105/3.0 105/3.6}
+set end_list 0/3.0/1.08,0/3.6/1.32,105/3.0/1.08,105/3.6/1.32
 set jobs {}
 foreach corner $corners {
-    foreach bench {trim trim_wired} {
+    set config [file join $folder wired_$corner.toml]
+    set channel [open $config w]
+    puts $channel "include = \"signoff/lpf3.toml\""
+    puts $channel "name = \"wired_$corner\""
+    puts $channel {}
+    foreach {bench options} [list trim_ends "--ends $end_list" trim_design "--wires $design --ends $end_list" \
+            trim_wired "--wires $wires --ends $end_list"] {
+        puts $channel {[[bench]]}
+        puts $channel "name = \"$bench\""
+        puts $channel "command = \"tclsh benches/trim.tcl $options\""
+        puts $channel {cell = ["ccl3_core", "ccii_pos", "ccii_neg", "bias_gen", "cap_bank1", "cap_bank2", "cap_bank3", "tgate", "lvl_shift", "test_mux"]}
+        puts $channel {}
+    }
+    close $channel
+    foreach bench {trim_ends trim_design trim_wired} {
         lappend jobs [list $bench-$corner $config $bench $corner {}]
     }
 }
@@ -71,40 +87,43 @@ set results [sweep::run_all $jobs]
 set minutes [expr {([clock seconds] - $started) / 60.0}]
 
 # CORNER AT EACH END, WITHOUT AND WITH THE WIRES
-proc ends_of {text bench corner} {
-    set ends {}
-    foreach line [split $text \n] {
-        if {[regexp "^$bench $corner temp=(\\S+) vdd=(\\S+): (.*)\$" $line -> temp vdd rest]} {
-            set figures [sweep::figures [string map {, \n} $rest]]
-            if {![dict exists $figures f3db_mhz]} {
-                error "$bench at $corner, $temp C $vdd V printed no f3db_mhz"
-            }
-            dict set ends "$temp $vdd" [dict get $figures f3db_mhz]
+proc ends_of {bench corner} {
+    global ends
+    set folder [sweep::run_folder wired_$corner $bench $corner]
+    if {$folder eq {} || ![file exists [file join $folder command.log]]} {
+        error "no run folder with a command.log for $bench at $corner"
+    }
+    set figures [sweep::figures [sweep::read_file [file join $folder command.log]]]
+    set result {}
+    foreach end $ends {
+        lassign [split $end /] temp vdd
+        set name f3db_mhz_[string map {. {}} t${temp}_v$vdd]
+        if {![dict exists $figures $name]} {
+            error "$bench at $corner printed no $name"
         }
+        dict set result "$temp $vdd" [dict get $figures $name]
     }
-    if {[dict size $ends] != 4} {
-        error "$bench at $corner printed [dict size $ends] ends, not 4"
-    }
-    return $ends
+    return $result
 }
 set table {}
 set worst 0.0
 foreach corner $corners {
-    foreach bench {trim trim_wired} {
+    foreach bench {trim_ends trim_design trim_wired} {
         lassign [dict get $results $bench-$corner] status text
         if {$status != 0} {
             error "$bench at $corner exited $status:\n$text"
         }
-        set f($bench) [ends_of $text $bench $corner]
+        set f($bench) [ends_of $bench $corner]
     }
-    dict for {end plain} $f(trim) {
+    dict for {end design} $f(trim_design) {
+        set drawn [dict get $f(trim_ends) $end]
         set wired [dict get $f(trim_wired) $end]
-        set move [expr {100.0 * ($wired - $plain) / $plain}]
+        set move [expr {100.0 * ($wired - $design) / $design}]
         if {abs($move) > abs($worst)} {
             set worst $move
         }
         lassign $end temp vdd
-        lappend table [format "| %s | %s | %s | %.3f | %.3f | %+.2f |" $corner $temp $vdd $plain $wired $move]
+        lappend table [format "| %s | %s | %s | %.3f | %.3f | %.3f | %+.2f |" $corner $temp $vdd $design $drawn $wired $move]
     }
 }
 
@@ -112,8 +131,11 @@ foreach corner $corners {
 set text "# Corner with the measured wires in series
 
 Generated by benches/sweeps/wired.tcl (make wired) on commit [sweep::commit]; the runs took [format %.1f $minutes] minutes.
-The trim bench runs twice at each corner on the extracted core: as in CI, and with \`--wires\`, which puts
-each resistor's measured wire in series at its far end with metal's +3500 ppm/K. Each wire is the sum of the
+The trim bench runs three times at each corner on the extracted core, each time searching the code at 27 C
+and 3.3 V and holding it at the four temperature and supply ends (\`--ends\`): with every rppd at its full
+length and no wires (the design), as drawn with no wires (as every bench of CI simulates the core), and as
+drawn with \`--wires\`, which puts each resistor's measured wire in series at its far end with metal's
++3500 ppm/K. The move is the wired core's corner against the design's. Each wire is the sum of the
 wire script's paths on that resistor's current path (layout/wires.tcl on build/layout/ccl3_core.paths and
 build/layout/ccl_lpf3.paths, typical sheet and via resistances). The code is searched in each run, so a run
 whose wires move it by a code would show here.
@@ -125,8 +147,8 @@ whose wires move it by a code would show here.
 The paths are R_S: inp, n1 to C1 and the top's inp strap; R_L: out to C3, its vcm arm and the top's vcm
 strap; Ra and Rb: the X path, the rppd-to-rsil link, the vcm arm and the top's vcm strap.
 
-| corner | temp (C) | vdd (V) | f3db, CI (MHz) | f3db, wired (MHz) | move (%) |
-|---|---|---|---|---|---|
+| corner | temp (C) | vdd (V) | design (MHz) | drawn, no wires (MHz) | drawn and wired (MHz) | move (%) |
+|---|---|---|---|---|---|---|
 [join $table \n]
 
 The largest move is [format %+.2f $worst] % against the plan's 0.5 %.
