@@ -98,8 +98,10 @@ bank unit and base sizes in draw_banks.
 Each rppd is drawn shorter than its 1 kOhm share by the wire measured on its path, at 65 Ohm/um of rppd
 w=4u: R_S by 8.9 Ohm (inp, n1 to C1 and the top's inp strap), R_L by 8.1 Ohm, Ra by 8.3 Ohm and Rb by
 11.7 Ohm (X path, link, vcm arm and the top's vcm strap). spice/ccl3_core.spice carries the drawn lengths.
-`make wired` checks the result: it runs the trim bench at each corner with and without every measured wire
-in series (doc/wired.md).
+`make wired` checks the result: it runs the trim bench at each corner on the design (full lengths, no
+wires) and on the drawn core with every measured wire in series (doc/wired.md). The two agree within
++0.27 to -0.57 %, the largest at fast and 105 C from metal's temperature coefficient. The benches of CI
+simulate the drawn core without its wires, so their corner sits about 1.5 % above the wired core's.
 
 Extraction is capacitance only, so the drawn wires' resistance is measured by layout/wires.tcl (bench
 wires). It flattens the GDS, builds a resistor network of the metal and via shapes between the two ends of
