@@ -190,11 +190,11 @@ proc draw_resistors {} {
     cellname create ccl3_res
     load ccl3_res
     set pitch 10.0
-    set y_sil -18.0
+    set y_sil -31.5
 
     # column r1 r2 w l, rppd row
     # Each rppd is drawn shorter than its 15.16 or 13.72 um by the wire on its path, at 65 Ohm/um, from
-    # the wires bench on this core: R_S 8.9 Ohm (inp and n1, with the top's inp strap), R_L 8.1 Ohm (out
+    # the wires bench on this core: R_S 8.9 Ohm (inp and n1, with the top's inp strap), R_L 8.8 Ohm (out
     # and its vcm arm), Ra 8.3 Ohm and Rb 11.7 Ohm (X path, link, vcm arm and the top's vcm strap), the
     # pairs taking their mean so that they stay alike.
     set rppd {
@@ -204,17 +204,17 @@ proc draw_resistors {} {
         ra1         3 x1  na1 4 13.595
         ra2         4 x2  na2 4 13.595
         rb3         5 x3  nb3 4 13.54
-        rl          6 out vcm 4 15.035
+        rl          6 out vcm 4 15.025
         dummy_right 7 vss vss 4 15.16
     }
     # column r1 r2 w l, rsil row
     set rsil {
-        dummy_sil_left  0 vss vss 1 12.25
-        sb4             2 nb4 vcm 1 12.25
-        sa1             3 na1 vcm 1 12.25
-        sa2             4 na2 vcm 1 12.25
-        sb3             5 nb3 vcm 1 12.25
-        dummy_sil_right 7 vss vss 1 12.25
+        dummy_sil_left  0 vss vss 2 25.54
+        sb4             2 nb4 vcm 2 25.54
+        sa1             3 na1 vcm 2 25.54
+        sa2             4 na2 vcm 2 25.54
+        sb3             5 nb3 vcm 2 25.54
+        dummy_sil_right 7 vss vss 2 25.54
     }
     set x_edge_left -4.5
     set x_edge_right [expr {7 * $pitch + 8.0}]
@@ -285,8 +285,15 @@ proc draw_resistors {} {
     foreach drop $bottom_drops {
         lassign $drop net xb yb
         if {$net eq "vss"} {
-            vline metal3 $xb [expr {$y_sil_vss - 0.2}] [expr {$yb + 0.2}] 0.3
-            stack $xb $y_sil_vss 3 4
+            # A dummy's lower end joins the upper end of the rsil dummy below it, as the links do
+            foreach top $sil_top {
+                lassign $top - xt yt
+                if {abs($xt - $xb) < 3.0} {
+                    vline metal3 $xb [expr {$y_link - 0.2}] [expr {$yb + 0.2}] 0.3
+                    hline metal3 $y_link [expr {min($xb, $xt) - 0.2}] [expr {max($xb, $xt) + 0.2}] 0.3
+                    vline metal3 $xt [expr {$yt - 0.2}] [expr {$y_link + 0.2}] 0.3
+                }
+            }
             continue
         }
         if {![string match n* $net] || $net eq "n1"} { continue }

@@ -7,19 +7,19 @@
 * rppd here and below is shorter than 1 kOhm by the wire resistance that the wires bench measures on
 * its path (the lengths are those of layout/ccl3_core.tcl, where the figures are given).
 xrs inp n1 vss rppd w=4u l=15.02u b=0 m=1
-xrl out vcm vss rppd w=4u l=15.035u b=0 m=1
+xrl out vcm vss rppd w=4u l=15.025u b=0 m=1
 
 * CONVEYOR X RESISTORS
 * 1 kOhm each with their wires, 907 Ohm of rppd and 93 Ohm of rsil towards vcm. The rsil part's
 * +3100 ppm/K cancels the corner's drift from the conveyors' lag (doc/failures/ladder-drift.md).
 xra1 x1  na1 vss rppd w=4u l=13.595u b=0 m=1
-xsa1 na1 vcm vss rsil w=1u l=12.25u b=0 m=1
+xsa1 na1 vcm vss rsil w=2u l=25.54u b=0 m=1
 xra2 x2  na2 vss rppd w=4u l=13.595u b=0 m=1
-xsa2 na2 vcm vss rsil w=1u l=12.25u b=0 m=1
+xsa2 na2 vcm vss rsil w=2u l=25.54u b=0 m=1
 xrb3 x3  nb3 vss rppd w=4u l=13.54u b=0 m=1
-xsb3 nb3 vcm vss rsil w=1u l=12.25u b=0 m=1
+xsb3 nb3 vcm vss rsil w=2u l=25.54u b=0 m=1
 xrb4 x4  nb4 vss rppd w=4u l=13.54u b=0 m=1
-xsb4 nb4 vcm vss rsil w=1u l=12.25u b=0 m=1
+xsb4 nb4 vcm vss rsil w=2u l=25.54u b=0 m=1
 
 * SIMULATED INDUCTOR
 * u1 and u2 put Ga*(v(n1) - v(out)) into n2, u3 and u4 return Gb*v(n2) to out and n1

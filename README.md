@@ -58,7 +58,7 @@ table, spice/trim_table.spice, types the code of each process corner once (typic
 every deck that runs the ladder at a fixed code takes its corner's code from it through corner_id. The
 trim bench prints its search's distance from the table (row trim_code).
 
-Ra and Rb are 1 kOhm, each an rppd with a 93 Ohm rsil part towards vcm. rsil's temperature coefficient
+Ra and Rb are 1 kOhm, each an rppd with a 93 Ohm rsil part (2 um wide) towards vcm. rsil's temperature coefficient
 cancels the corner's drift from the conveyors' lag (doc/failures/ladder-drift.md).
 
 ## Layout

@@ -1,16 +1,16 @@
 # ccl_lpf3 top: DRC and LVS
 
-`make top` drew build/layout/ccl_lpf3.gds with layout/ccl_lpf3.tcl and checked it on commit 0d78e6d.
+`make top` drew build/layout/ccl_lpf3.gds with layout/ccl_lpf3.tcl and checked it on commit 89ec7cf with local changes.
 The drawn top holds ccl3_core, bias_gen, test_mux, tm_seq.
 This file is written by layout/top.tcl and is replaced by every run.
 
 | check | result | time |
 |---|---|---|
-| DRC, kit KLayout deck | 0 errors | 93 s |
-| extraction, Magic | done | 25 s |
+| DRC, kit KLayout deck | 0 errors | 95 s |
+| extraction, Magic | done | 21 s |
 | LVS, netgen against spice/ccl_lpf3.spice | match | 0 s |
 
-The three steps took 118 s in all.
+The three steps took 117 s in all.
 
 Devices extracted from the drawn top, with 126 shorted dummies left out before LVS:
 

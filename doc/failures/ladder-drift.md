@@ -18,12 +18,12 @@ The 13 % row is a full `signoff sim` of the trim bench. The other two come from 
 
 ## After the wire rework
 
-The reworked core carries its X nodes on wider straps (about 40 fF more at each X node in the extraction), and at 8.3 % the slow corner drifted +0.70 % at 105 C and 3.0 V (`signoff sim signoff/lpf3.toml trim --corner slow`, run folder build/me-trim3-slow). 91 Ohm of rsil brought it to +0.41 %, but centring the corners on their codes (core-wire-capacitance.md) raised it to +0.52 % (build/me-trim6-slow). We kept 93 Ohm of rsil (w=1u l=12.25u, 9.3 %) with 907 Ohm of rppd. The same trim bench then gave, from 0 C to 105 C at both supplies (build/me-trim7-typical, -slow and -fast):
+The reworked core carries its X nodes on wider straps (about 40 fF more at each X node in the extraction), and at 8.3 % the slow corner drifted +0.70 % at 105 C and 3.0 V (`signoff sim signoff/lpf3.toml trim --corner slow`, run folder build/me-trim3-slow). 91 Ohm of rsil brought it to +0.41 %, but centring the corners on their codes (core-wire-capacitance.md) raised it to +0.52 % (build/me-trim6-slow). We kept 93 Ohm of rsil (9.3 %) with 907 Ohm of rppd, first as w=1u l=12.25u and then, for its mismatch, as w=2u l=25.54u (corner-mismatch-rsil.md). The same trim bench then gave, from 0 C to 105 C at both supplies, with the 2 um rsil parts (build/me-trim8-typical, -slow and -fast):
 
 | corner | drift (%) |
 |---|---|
 | typical | -0.13 to +0.11 |
-| slow | -0.11 to +0.43 |
-| fast | -0.42 to +0.13 |
+| slow | -0.10 to +0.41 |
+| fast | -0.40 to +0.12 |
 
 The rppd parts are also drawn shorter by their measured wires (README, Layout). The between-corner table in doc/between.md predates these changes.
