@@ -100,7 +100,8 @@ w=4u: R_S by 8.9 Ohm (inp, n1 to C1 and the top's inp strap), R_L by 8.1 Ohm, Ra
 11.7 Ohm (X path, link, vcm arm and the top's vcm strap). spice/ccl3_core.spice carries the drawn lengths.
 `make wired` checks the result: it runs the trim bench at each corner on the design (full lengths, no
 wires) and on the drawn core with every measured wire in series (doc/wired.md). The two agree within
-+0.27 to -0.57 %, the largest at fast and 105 C from metal's temperature coefficient. The benches of CI
++0.28 to -0.54 %, the largest at fast and 105 C from metal's temperature coefficient. R_S was drawn for
+8.9 Ohm of wire, and the inp drop of the 2 um rsil row has since made it 10.1 Ohm. The benches of CI
 simulate the drawn core without its wires, so their corner sits about 1.5 % above the wired core's.
 
 Extraction is capacitance only, so the drawn wires' resistance is measured by layout/wires.tcl (bench
