@@ -29,9 +29,9 @@ rstep steps tm_step 1k
 
 .control
 save v(out) v(src)
-* Tighter absolute tolerances than the kit's defaults, because mismatch sample 9 stalled at a tm_step
-* edge with "timestep too small", as the offset bench's samples did (doc/failures/offset-timestep.md)
-option abstol=1e-11 vntol=1e-5
+* Absolute tolerances a hundred times tighter than the kit's defaults, because runs stalled at tm_step
+* edges with "timestep too small", as the offset bench's samples did (doc/failures/offset-timestep.md)
+option abstol=1e-12 vntol=1e-6
 tran 0.5n 1.8u 0 0.5n
 
 * DFT OVER FIVE PERIODS

@@ -22,3 +22,5 @@ The deck sets abstol = 1e-11 A and vntol = 1e-5 V, ten times tighter than the de
 ## The same stall in the func bench
 
 Once Ra and Rb got their rsil part, mismatch sample 9 of the func bench (row function_mismatch) stalled at 240 ns, a tm_step edge, with "timestep too small" on node out (CI run of commit 0baf63c). The func deck now sets the same abstol and vntol as the offset deck, and all 10 typical samples complete, from -6.269 to -6.023 dB (`signoff sim signoff/lpf3.toml func --corner typical --samples 10`). function_typ reads -6.11531 dB, as in that CI run.
+
+After the wire rework the typical run at 105 C stalled the same way at 440.3 ns, just after a tm_step edge, on node out (CI run of commit 114d9db). Its deck, run alone, completed with abstol = 1e-12 A and vntol = 1e-6 V (pass_db -6.10546 dB), and also with rshunt = 1 TOhm at the earlier tolerances (-6.10547 dB). The func deck now takes the tighter tolerances.
