@@ -7,8 +7,9 @@ vddd vddd 0 {vdd_lo}
 * REFERENCES
 * The 50 uA reference has its own supply, so i(vdda) is the IP's current alone
 vref vref 0 {vdd}
-iref vref ibias 50u
-rref vref ibias 1meg
+iref vref iref 50u
+rref vref iref 1meg
+vibias iref ibias 0
 vcmsrc vcmsrc 0 1.0
 rcm vcmsrc vcm 2
 

@@ -92,6 +92,8 @@ echo "dc_x3 = $&dc_x3"
 echo "dc_x4 = $&dc_x4"
 echo "dc_inp = $&dc_inp"
 echo "dc_vcm = $&dc_vcm"
+let reference = i(vibias)*1e6
+echo "ibias_ua = $&reference"
 foreach code @CODES@
   alterparam code = $code
   reset
@@ -108,8 +110,8 @@ set log [run $folder/ladder.log ngspice -b $folder/ladder.sp]
 if {[catch {trim::check_core_kept $log $source} message]} {
     fail $message
 }
-lassign [figures $log {dc_n1 dc_n2 dc_out dc_x1 dc_x2 dc_x3 dc_x4 dc_inp dc_vcm}] \
-    dc(n1) dc(n2) dc(out) dc(x1) dc(x2) dc(x3) dc(x4) dc(inp) dc(vcm)
+lassign [figures $log {dc_n1 dc_n2 dc_out dc_x1 dc_x2 dc_x3 dc_x4 dc_inp dc_vcm ibias_ua}] \
+    dc(n1) dc(n2) dc(out) dc(x1) dc(x2) dc(x3) dc(x4) dc(inp) dc(vcm) ibias_ua
 foreach code $codes {
     set transistor($code) [expr {[lindex [figures $log f3db_code$code] 0] / 1e6}]
 }
@@ -281,9 +283,12 @@ puts "parameters = [expr {[llength $parameters] / 2}]"
 
 # MODEL
 run $folder/iverilog.log iverilog -g2012 -o $folder/model.vvp $root/model/ccl_lpf3.sv $root/benches/model_tb.sv
-proc model_run {name code mode length step} {
+proc model_run {name code mode length step {params {}}} {
+    if {$params eq {}} {
+        set params $::folder/ccl_lpf3.params
+    }
     set record $::folder/$name.txt
-    run $::folder/$name.log vvp -n $::folder/model.vvp +ccl_lpf3_params=$::folder/ccl_lpf3.params \
+    run $::folder/$name.log vvp -n $::folder/model.vvp +ccl_lpf3_params=$params \
         +ccl_lpf3_step_ps=$step +mode=$mode +code=$code +record=$record +length_ns=$length
     return [read_file $record]
 }
@@ -320,3 +325,36 @@ if {[catch {model::tone_db [model::samples [model_run tone $tone_code tone $tone
     fail "tone: $pass"
 }
 puts [format "pass_db = %.4f" $pass]
+
+# SHIPPED PARAMETERS
+# The committed parameter file of the run's corner against the same transistors at every code. It is
+# compared only on the exact 50 uA reference, read at the operating point, so that the figure is missing
+# and the row fails whenever the bench's reference is off.
+set corner [need SIGNOFF_CORNER]
+set shipped [file join $root model ccl_lpf3_$corner.params]
+if {![file exists $shipped]} {
+    fail "no committed parameter file $shipped"
+}
+if {[catch {model::params_corner [read_file $shipped]} named]} {
+    fail "$shipped: $named"
+}
+if {$named ne $corner} {
+    fail "$shipped was fitted at the $named corner, not $corner"
+}
+puts [format "ibias_ua = %.4f" $ibias_ua]
+if {abs($ibias_ua - 50.0) > 1e-3} {
+    puts [format "shipped parameters not compared: the reference gives %.4f uA, not 50 uA" $ibias_ua]
+} else {
+    set errors {}
+    foreach code $codes {
+        if {[catch {model::f3db_mhz [model::samples [model_run shipped_code$code $code step $record_ns $step_ps $shipped]]} mhz]} {
+            fail "shipped parameters, code $code: $mhz"
+        }
+        lappend errors $code [model::error_pct $mhz $transistor($code)]
+        puts [format "shipped, code %d: model %.3f MHz, transistors %.3f MHz, %+.3f %%" $code $mhz $transistor($code) \
+                  [lindex $errors end]]
+    }
+    lassign [model::worst $errors] worst worst_error
+    puts "shipped_worst_code = $worst"
+    puts [format "shipped_f3db_err_pct = %.4f" [expr {abs($worst_error)}]]
+}

@@ -199,3 +199,13 @@ proc model::lead_lag {ratio_re ratio_im omega floor} {
     }
     return [list [expr {tan($phase) / $omega}] $floor 1]
 }
+
+# SHIPPED PARAMETERS
+# Corner named by the title line that the model bench writes, "# ccl_lpf3 model parameters, corner NAME, ..."
+proc model::params_corner {text} {
+    set corners [regexp -all -inline -line {^# ccl_lpf3 model parameters, corner (\w+),} $text]
+    if {[llength $corners] != 2} {
+        error "no single title line names the parameters' corner"
+    }
+    return [lindex $corners 1]
+}
