@@ -4,8 +4,8 @@ bias_gen supply current and bias headroom, extracted block on the bench referenc
 * The reference has its own supply, so i(vdda) is the block's current alone
 vdda vdda 0 {vdd}
 vref vref 0 {vdd}
-iref vref ibias 50u
-rref vref ibias 1meg
+.include reference.spice
+xref ibias vref bench_reference
 
 xdut ibias vdda 0 vbp vcp vbn vcn bias_gen
 

@@ -8,10 +8,11 @@ vdbp vdbp 0 {vdd}
 vdbn vdbn 0 {vdd}
 
 * BIAS
-ibp 0 ibp 50u
-rbp ibp 0 1meg
-ibn 0 ibn 50u
-rbn ibn 0 1meg
+* Each bias_gen on its own bench reference, fed from vref so that no conveyor supply carries it
+vref vref 0 {vdd}
+.include reference.spice
+xrbp ibp vref bench_reference
+xrbn ibn vref bench_reference
 xbp ibp vdbp 0 vbpp vcpp vbnp vcnp bias_gen
 xbn ibn vdbn 0 vbpn vcpn vbnn vcnn bias_gen
 

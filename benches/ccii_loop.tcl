@@ -43,8 +43,7 @@ foreach {k leaf} $kinds {
     append circuit [string map [list @K@ $k @LEAF@ $leaf] {
 vdd@K@ vdd@K@ 0 {vdd}
 vdb@K@ vdb@K@ 0 {vdd}
-ib@K@ 0 ib@K@ 50u
-rb@K@ ib@K@ 0 1meg
+xref@K@ ib@K@ vref bench_reference
 xb@K@ ib@K@ vdb@K@ 0 vbp@K@ vcp@K@ vbn@K@ vcn@K@ bias_gen
 vcm@K@ vcm@K@0 0 1.0
 rcm@K@ vcm@K@0 vcm@K@ 2
@@ -130,6 +129,8 @@ write_file $folder/ccii_loop.sp "* ccii loop gain and Y step
 $header
 .include \"$netlist\"
 .include \"$folder/break.spice\"
+.include \"$root/benches/reference.spice\"
+vref vref 0 {vdd}
 vys ys 0 dc 1.0 ac 0 pulse(1.0 1.01 1n 10p 10p 20n 40n)
 ven en 0 dc 0
 $circuit

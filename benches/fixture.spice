@@ -7,9 +7,8 @@ vddd vddd 0 {vdd_lo}
 * REFERENCES
 * The 50 uA reference has its own supply, so i(vdda) is the IP's current alone
 vref vref 0 {vdd}
-iref vref iref 50u
-rref vref iref 1meg
-vibias iref ibias 0
+.include reference.spice
+xref ibias vref bench_reference
 vcmsrc vcmsrc 0 1.0
 rcm vcmsrc vcm 2
 

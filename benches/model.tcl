@@ -92,7 +92,7 @@ echo "dc_x3 = $&dc_x3"
 echo "dc_x4 = $&dc_x4"
 echo "dc_inp = $&dc_inp"
 echo "dc_vcm = $&dc_vcm"
-let reference = i(vibias)*1e6
+let reference = i(v.xref.vpin)*1e6
 echo "ibias_ua = $&reference"
 foreach code @CODES@
   alterparam code = $code

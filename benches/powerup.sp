@@ -15,8 +15,8 @@ xdut inp out vcm ibias trim0 trim1 trim2 test_x test_y tm_en tm_step rst_n vdda 
 vdda vdda 0 pwl(0 0 1u {vdd})
 vddd vddd 0 pwl(0 0 5u 0 5.5u {vdd_lo})
 vref vref 0 pwl(0 0 1u {vdd})
-iref vref ibias 50u
-rref vref ibias 1meg
+.include reference.spice
+xref ibias vref bench_reference
 vcmsrc vcmsrc 0 pwl(0 0 1u 1.0)
 rcm vcmsrc vcm 2
 
