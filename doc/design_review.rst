@@ -268,3 +268,8 @@ the model and document findings follow with their own work.
        Ohm, with the top's inp and vcm straps). make wired runs the trim bench with every measured wire
        in series at metal's +3500 ppm/K and compares the corner with the CI run's at every corner end.
      - make wired (doc/wired.md); tests/test_trim.tcl (wires list)
+   * - R35
+     - The fixture's reference gave ibias 51.28 uA, so stale model files passed unseen.
+     - serious
+     - Reference exactly 50 uA (benches/reference.spice); files refit (doc/failures/model-reference.md).
+     - row model_shipped_f3db; trim_drift pending at slow

@@ -246,7 +246,10 @@ parameters from block simulations of the transistors at the run's corner, runs i
 trim code, and compares its corner with the transistors' at the same code (row model_f3db). It also
 prints the model's 10 MHz flat loss (row model_pass), which the ccii_neg mirror-width fault moves.
 `make records` runs that bench at the three corners and writes the fitted parameter files in model/ and
-the model's records in doc/data/.
+the model's records in doc/data/. The bench then runs the committed file of the run's corner at every
+code against the same transistors (row model_shipped_f3db), so a design change that leaves those files
+behind fails CI until `make records` refits them. It compares them only when the reference puts exactly
+50 uA into ibias at the operating point, and otherwise prints no figure, which fails the row.
 
 tm_seq is placed and routed by the stock OpenROAD flow (flow/config.mk, flow/constraint.sdc), and the
 benches simulate its routed netlist as kit transistors. `make logic` runs the flow only when
@@ -270,10 +273,11 @@ conveyors' follower lag, net Z lag and follower error, trim_drift and trim_peaki
 signoff/pending lists them with their best figures.
 
 Outside the sign-off corners, `make between` searched the code at 105 points between the corners on the
-extracted core, with rsil's sheet resistance as its own axis (doc/between.md, worst corner -6.09 % from
-60 MHz against 8 %), and `make crossings`
-ran the conveyor, gate, shifter, sequencer and power-up benches with the passives against the
-transistors and at the temperature and supply crossings (doc/crossings.md, on the schematic).
+extracted core, with rsil's sheet resistance as its own axis (doc/between.md). It ran on commit cd2b193,
+before the core's rework and the centring of the corners, so its figures do not hold for the present
+design. The datasheet's Trim section says where the present design misses between the corners.
+`make crossings` ran the conveyor, gate, shifter, sequencer and power-up benches with the passives
+against the transistors and at the temperature and supply crossings (doc/crossings.md, on the schematic).
 
 ## Build and test
 
@@ -302,6 +306,9 @@ long runs outside CI, and their results are committed with the commit they ran o
 
 While designing, one bench runs at one corner with `signoff sim signoff/lpf3.toml BENCH --corner typical`.
 Project benches that gate no locked row are ccii, ccii_loop, banks, switches, seq, powerup and wires.
+Every bench that biases the IP or a bias_gen takes its reference from benches/reference.spice, which
+feeds exactly 50 uA at every corner and supply. Its 1 MOhm source impedance returns through 1 uF, so it
+carries no DC current.
 
 ## Open items
 

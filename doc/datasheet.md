@@ -145,12 +145,10 @@ The corner at each code and temperature, at each corner's own supply (typical 3.
 
 ![Corner against temperature](corner_temperature.png)
 
-Between the sign-off corners, `make between` searched the code at 15 process points from the bcs to the
-wcs values of rppd and cap_cmim, at each of the kit's five MOS corners and at both ends of temperature and
-supply, 300 runs on the extracted core (doc/between.md, commit 4983f2d; the tree then differed only
-in a comment of the model and in the README). The worst corner is +7.29 % from 60 MHz (64.37 MHz at ss
-MOS, RC 1.14 of nominal, 105 C, 3.6 V) against the specification's 8 %. The lowest gain at 30 MHz is
--0.475 dB and the least attenuation at 240 MHz 30.8 dB, both at ff MOS, 0 C, 3.6 V.
+Between the sign-off corners, the attenuation at 240 MHz falls below 30 dB and the droop at 30 MHz passes
+0.5 dB at some process points (ff MOS with slow passives, at 0 C). Both rows are judged at the sign-off
+corners. The sweep in doc/between.md (`make between`) ran on commit cd2b193, before the core's rework and
+the centring of the corners, and its figures do not hold for the present design.
 
 ## Frequency response
 
@@ -159,9 +157,10 @@ The magnitude from the source at the code of each corner, against the ideal Butt
 
 ![Magnitude at the three corners](magnitude.png)
 
-The fast corner at 105 C and 3.6 V peaks 0.29 dB above its 1 MHz gain in that run. trim_peaking is
-missed at this corner, with 0.30 dB at 105 C and 3.0 V. The group delay at low frequency is 5.5 ns at code 4 (model, typical corner), close to
-the ideal 2/(2 pi 60 MHz) = 5.3 ns.
+In that run, made before Ra and Rb got their rsil part, the fast corner at 105 C and 3.6 V peaked 0.29 dB
+above its 1 MHz gain. The present core's peaking is row trim_peaking in the table above. The group delay at
+low frequency is 5.32 ns at code 4 (model, typical corner, `make records` on commit c568015), close to the
+ideal 2/(2 pi 60 MHz) = 5.31 ns.
 
 ## Area
 
@@ -238,21 +237,24 @@ conveyor has its follower gain and R_X, its lag as a first-order all-pass, its Z
 first-order lead-lag, and its Z conductance. The parameters come from block simulations of the
 transistors at a corner (benches/model.tcl), one name-value pair a line in the file given by
 +ccl_lpf3_params=. Fitted files for the three corners are model/ccl_lpf3_typical.params,
-ccl_lpf3_slow.params and ccl_lpf3_fast.params (`make records`, commit 58ea2b9).
+ccl_lpf3_slow.params and ccl_lpf3_fast.params (`make records`, commit c568015).
 
-The model bench compares the model's corner with the transistors' (extracted core) at every code and
-reports the code where they differ most. The step error is the change of that corner when the step is cut
-to 0.5 ps. From `make records` on commit 58ea2b9:
+The model bench compares the model's corner with the transistors' (extracted core, ibias at exactly
+50 uA) at every code and reports the code where they differ most. The step error is the change of that
+corner when the step is cut to 0.5 ps. Row model_f3db judges the parameters that the bench has just
+fitted, and row model_shipped_f3db the fitted file of the run's corner in model/, so a file that no
+longer matches the transistors fails CI until `make records` refits it. From `make records` on commit
+c568015:
 
 | corner | worst error of the corner | at code | model's 10 MHz gain | step error |
 |---|---|---|---|---|
-| typical | +1.16 % | 7 | -6.045 dB | 0.036 % |
-| slow | +1.51 % | 7 | -6.033 dB | 0.031 % |
-| fast | +0.77 % | 7 | -6.032 dB | 0.040 % |
+| typical | +2.35 % | 7 | -6.048 dB | 0.038 % |
+| slow | +2.72 % | 5 | -6.035 dB | 0.037 % |
+| fast | +1.92 % | 7 | -6.028 dB | 0.042 % |
 
-The model is slightly fast at the high codes, where its node capacitances, read at 60 MHz, meet a corner
-near 47 MHz. Its flat loss is read from inp, so it leaves out the 10 Ohm driver that the func bench puts in
-front of the IP (0.086 dB). With the ccii_neg mirror-width fault (Z gain 1.2), the fitted Z gain of u2 and
+The model is fast at every code and corner, by 1.37 % (fast, code 0) to 2.72 % (slow, code 5), and more
+at the high codes than at the low ones. Its flat loss is read from inp, so it leaves out the 10 Ohm driver
+that the func bench puts in front of the IP (0.086 dB). With the ccii_neg mirror-width fault (Z gain 1.2), the fitted Z gain of u2 and
 u4 becomes -1.247 and the model's 10 MHz gain falls to -7.95 dB, outside model_pass, while the model
 still follows the faulty transistors' corner within 0.94 % (`signoff sim signoff/lpf3.toml model --corner
 typical` on a copy of commit d4f71fc with tests/faults/ccii_neg_mirror_width.patch applied).
