@@ -60,6 +60,7 @@ set sources {
     powerup "extracted core" model "model against the extracted core" ccii "schematic conveyors"
     banks "schematic banks" switches "schematic gates and shifters" seq "routed sequencer netlist"
     logic "RTL and routed netlist in Icarus" flow "routed sequencer"
+    wires "drawn core, wire script" coupling "extracted core"
 }
 
 # VALUES OF THE RUN
