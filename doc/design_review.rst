@@ -273,3 +273,9 @@ the model and document findings follow with their own work.
      - serious
      - Reference exactly 50 uA (benches/reference.spice); files refit (doc/failures/model-reference.md).
      - row model_shipped_f3db; trim_drift pending at slow
+   * - R36
+     - The datasheet gave between-corner figures and a row table from before the core's rework, and the
+       README named misses that signoff/pending did not list.
+     - minor
+     - Figures withdrawn; table, drift and pending sentences from the CI run of commit a227c5b.
+     - doc/rows.tcl; datasheet Trim

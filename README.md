@@ -129,7 +129,8 @@ own display styles. Every other layout script is Tcl.
 signoff/ccl3_core.toml checks the core (DRC, LVS, capacitance extraction, the flat loss through the
 extracted core, and the planted C2 fault), and signoff/bias_gen.toml checks bias_gen on its own (DRC, LVS,
 extraction, and its analog supply current on the 50 uA reference against 0.4 mA, row bias_idd, which
-`signoff run signoff/bias_gen.toml` on commit b49635e put at 0.299 to 0.310 mA over the three corners).
+`signoff run signoff/bias_gen.toml` in the CI run of commit a227c5b put at 0.294 to 0.300 mA over the
+three corners).
 The core's bench takes the schematic bias_gen. Every bench of signoff/lpf3.toml simulates the drawn blocks
 from their extracted layouts. The figures below are from the runs named beside them, on the reworked core.
 
@@ -268,9 +269,12 @@ failures add up to logic.failures, which the ring-wrap fault (tests/faults/tm_se
 
 doc/datasheet.md gives every row of the specification with its limit, its figure at each corner, its
 source and the run that made it, together with the trim table, the area, the test-mode timing and the
-real-number model. In short, every row of the locked limits is met. Of the project's own rows, the
-conveyors' follower lag, net Z lag and follower error, trim_drift and trim_peaking are missed, and
-signoff/pending lists them with their best figures.
+real-number model. In the CI run of commit a227c5b, stab_pm is the one locked row that is missed.
+signoff/pending lists it with its figure, together with these project rows: the conveyors' loop
+margins, step overshoots, follower lags, net Z lags and follower errors (each for ccii_pos and
+ccii_neg), ccii_neg_mirror_headroom and trim_drift. It also lists five figures of the plan outside the
+rows: ccii-second-pole, fast-code-top, crossing-z-current-neg, ccii-z-gain-sigma and wired-corner-move.
+Every other row is met.
 
 Outside the sign-off corners, `make between` searched the code at 105 points between the corners on the
 extracted core, with rsil's sheet resistance as its own axis (doc/between.md). It ran on commit cd2b193,
@@ -314,8 +318,13 @@ carries no DC current.
 
 signoff/pending lists every row that is not met and every figure of the plan that is still short. The
 conveyors are the main one. Their loops are measured with every loop broken at the drain of the output
-cascode (Tian's method, benches/looplib.tcl, in the stab and ccii_loop benches), and in the CI run of commit
-0261f23 they keep only 26 to 35 deg there, against 45 deg for stab_pm and 60 deg for the conveyor rows. A recompensation that met 60 deg
-slowed the follower to about 150 MHz, and the ladder then peaked by up to 2.8 dB, so it was not kept
-(doc/failures/ccii-follower-speed.md). The follower lags 11 to 13 deg at 60 MHz against 4 deg, which keeps
-typical on code 4 and fast on the top code (doc/failures/trim-centring.md).
+cascode (Tian's method, benches/looplib.tcl, in the stab and ccii_loop benches), and in the CI run of
+commit a227c5b they keep only 25 to 35 deg there, against 45 deg for stab_pm and 60 deg for the conveyor
+rows. A recompensation that met 60 deg slowed the follower to about 150 MHz, and the ladder then peaked
+by up to 2.8 dB, so it was not kept (doc/failures/ccii-follower-speed.md). The follower lags 10.5 to
+12.9 deg at 60 MHz against 4 deg, which keeps typical on code 4 and fast on the top code
+(doc/failures/trim-centring.md).
+
+trim_drift is missed at the slow corner (+0.59 % at 105 C and 3.6 V) since the bench reference feeds
+ibias exactly 50 uA. The corner rises with vdda at every corner, and no circuit change has been made for
+it yet (doc/failures/model-reference.md).
